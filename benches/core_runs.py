@@ -1,0 +1,57 @@
+"""Transient runs of pomtic_core for the command benches, one ngspice process at a time."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open")
+
+DECK = """pomtic core at {vdd} V and {temp} C
+.include "{header}"
+.include "{netlist}"
+.include "{cells}"
+.include "{root}/circuits/pomtic_core.spice"
+.include "{root}/benches/fixture.spice"
+.param vdd={vdd}
+.temp {temp}
+
+* supplies
+vsupply vdd 0 {{vdd}}
+venable enable 0 pwl(0 0 1u 0 1.01u {{vdd}})
+renable enable en 10k
+
+.tran 100n {stop}
+.control
+run
+wrdata {name}.txt v(osc)
+.endc
+.end
+"""
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or its waveform holds too few periods."""
+
+
+def settled_period(name, vdd, temp, stop=260e-6):
+    """Settled oscillator period in seconds at one supply and temperature, at the corner's process."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(vdd=vdd, temp=temp, stop=stop, name=name, root=ROOT,
+                                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                cells=os.path.expandvars(STANDARD_CELLS)))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
+        raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    times, values = measure.read_wrdata(folder / f"{name}.txt")
+    edges = measure.rising_edges(times, values, vdd / 2)
+    try:
+        return measure.settled_period(edges[2:])
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None

@@ -1,0 +1,127 @@
+"""Period, trim and supply figures from simulated oscillator waveforms."""
+
+import math
+
+
+class MeasureError(ValueError):
+    """The waveform or the figures given cannot yield the asked measurement."""
+
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice wrdata file with one vector."""
+    times, values = [], []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number}: expected two columns, found {len(words)}")
+            try:
+                time, value = float(words[0]), float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+            if not (math.isfinite(time) and math.isfinite(value)):
+                raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()}")
+            if times and time < times[-1]:
+                raise MeasureError(f"{path}:{number}: time runs backwards")
+            times.append(time)
+            values.append(value)
+    if len(times) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return times, values
+
+
+def rising_edges(times, values, threshold):
+    """Times at which the signal rises through threshold, interpolated linearly."""
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def periods(edges):
+    return [later - earlier for earlier, later in zip(edges, edges[1:])]
+
+
+def settled_period(edges, count=4):
+    """Mean of the last count periods, which the run leaves for settling."""
+    spans = periods(edges)
+    if len(spans) < count:
+        raise MeasureError(f"{len(spans)} periods found, {count} needed")
+    return sum(spans[-count:]) / count
+
+
+def first_valid_edge(edges, settled, tolerance=0.002):
+    """The first edge that begins a period within tolerance of the settled period."""
+    for edge, span in zip(edges, periods(edges)):
+        if abs(span - settled) <= tolerance * settled:
+            return edge
+    raise MeasureError("no period came within the tolerance of the settled period")
+
+
+def two_point_trim(temperatures, periods_by_temperature, low=10.0, high=60.0):
+    """Readings after a straight-line trim through the periods at low and high."""
+    table = dict(zip(temperatures, periods_by_temperature))
+    if len(table) != len(temperatures):
+        raise MeasureError("a temperature is given twice")
+    for point in (low, high):
+        if point not in table:
+            raise MeasureError(f"no period at the trim point {point:g} C")
+    slope = (table[high] - table[low]) / (high - low)
+    if slope == 0:
+        raise MeasureError("the period does not change between the trim points")
+    return [low + (period - table[low]) / slope for period in periods_by_temperature]
+
+
+def worst_error(temperatures, readings, lowest=None, highest=None):
+    """The reading error of largest magnitude within the range, with its sign."""
+    errors = [reading - temperature for temperature, reading in zip(temperatures, readings)
+              if (lowest is None or temperature >= lowest) and (highest is None or temperature <= highest)]
+    if not errors:
+        raise MeasureError("no temperature lies in the range")
+    return max(errors, key=abs)
+
+
+def reading_shift(periods_by_supply, slope):
+    """Spread of the readings over the supplies, in C, for a period slope in period units per C."""
+    if len(periods_by_supply) < 2:
+        raise MeasureError("at least two supplies are needed")
+    if slope == 0:
+        raise MeasureError("a zero slope gives no reading")
+    return (max(periods_by_supply) - min(periods_by_supply)) / abs(slope)
+
+
+def settle_time(times, values, tolerance=0.01, tail=10):
+    """Time after which the signal stays within tolerance of its final value, the mean of its last tail samples."""
+    if len(values) < tail + 1:
+        raise MeasureError(f"{len(values)} samples, more than {tail} needed")
+    final = sum(values[-tail:]) / tail
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band has no width")
+    band = tolerance * abs(final)
+    outside = [index for index, value in enumerate(values) if abs(value - final) > band]
+    if not outside:
+        return times[0]
+    if outside[-1] >= len(values) - tail:
+        raise MeasureError("the signal was still outside the band at the end")
+    return times[outside[-1] + 1]
+
+
+def settle_into_envelope(times, values, start, tolerance=0.01):
+    """Time after which the signal stays within the envelope that it keeps from start to the end, widened by
+    tolerance of its mean there. A ripple that belongs to the final periodic state then counts as settled."""
+    final = [value for time, value in zip(times, values) if time >= start]
+    if len(final) < 2 or start <= times[0]:
+        raise MeasureError("the final stretch must lie inside the run and hold two samples")
+    mean = sum(final) / len(final)
+    if mean == 0:
+        raise MeasureError("the final mean is zero, so a relative band has no width")
+    low, high = min(final) - tolerance * abs(mean), max(final) + tolerance * abs(mean)
+    outside = [index for index, value in enumerate(values) if not low <= value <= high]
+    return times[outside[-1] + 1] if outside else times[0]

@@ -1,0 +1,24 @@
+"""Reading shift over a 1.08 to 1.32 V supply at 27 C, with the slope of the trim points at 1.2 V."""
+
+import sys
+
+import core_runs
+import measure
+
+SUPPLIES = [1.08, 1.2, 1.32]
+
+
+def main():
+    periods = [core_runs.settled_period(f"supply_{int(vdd * 100)}", vdd, 27) for vdd in SUPPLIES]
+    for vdd, period in zip(SUPPLIES, periods):
+        print(f"period_{int(vdd * 100)}_us = {period * 1e6:.5f}")
+    low, high = (core_runs.settled_period(f"slope_{temp}c", 1.2, temp) for temp in (10, 60))
+    slope = (high - low) / 50
+    print(f"shift_c = {measure.reading_shift(periods, slope):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, core_runs.SimulationError) as error:
+        sys.exit(f"supply: {error}")

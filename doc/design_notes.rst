@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was kept. Figures
+come from schematic runs of the block benches named in each section.
+
+Bias source
+-----------
+
+The NMOS copy sank 11.5 % more than the PMOS copy, because the lv NMOS keeps a strong drain sensitivity even at
+l=8u (8 % from 0.3 to 0.6 V of drain). The diode of the beta multiplier (xm1) was widened to w=1.16u so that a
+unit NMOS at mid-supply sinks the pbias current.
+
+Eight parallel units of w=1u gave 74 nA where one w=8u device gave 103 nA, because of the narrow-width effect.
+The ratio was retuned to 8 with six resistor units.
+
+A mismatch spread of 3.3 % in the bias current pushed the threshold generator past its share. The diode and
+the mirror (xm1, xm3, xm4) are now two by two arrays of unit segments, which gives 1.6 %.
+
+With en low, the ratioed branch leaked 10 nA through the resistor at ff and 70 C. A switch (xmcut) now cuts
+that branch while the core is off.
+
+Threshold generator
+-------------------
+
+The first generator ran N1 at l=6u in moderate inversion. Its V1 (0.273 V at tt) sat above the NMOS threshold
+of its own geometry (0.240 V at tt, 0.171 V at ff and 70 C), so the generator missed its requirement at every
+corner, and with a long N1 no sizing can keep V1 below VTN while V2 stays above 0.12 V when fast and hot. The
+kept generator runs N1 and N3 below their own thresholds on short channels, whose reverse short-channel effect
+raises VTN to 0.34 V (N1) and 0.33 V (N3) at tt.
+
+The short-channel generator took six sizings, three for V1 and V2 below VTN and three more for the strength of
+the V2 node.
+
+* N1 w=1u l=1u, N2 w=24u l=4u, N3 w=3u l=0.5u. With N2 and N3 at equal W/L, V2 fell at less than half the rate
+  of V1, and V1 - V2 fell at 0.46 to 0.54 %/K with only 48 mV left at ff and 70 C. N3 was given several times
+  the W/L of N2, which adds a PTAT term and flattens the slope.
+* N1 w=0.8u l=1u, N2 w=4u l=4u, N3 w=1.75u l=0.25u. V1 - V2 fell 0.71 % from 1.08 to 1.32 V, because the bias
+  current rises 5 % over that range and the drain of N2 follows vdd. N1 at l=1u came within 0.95 of its
+  threshold at ff and 70 C, where the slope of V1 flattens, and bent V1 - V2 by 0.9 C after trim. N1 now runs
+  at l=0.35u.
+* The same channels as single devices gave a mismatch sigma of 4.4 % on V1 - V2, because N1 and N3 had under
+  0.5 um2 each. N1 is now eight series segments of one 0.35u channel, which keeps its short-channel threshold
+  and W/L at 64 times the area.
+* With N2 at w=8u l=32u and N3 as eight segments of w=8u l=0.18u, the N2 and N3 branch carried only 1.4 nA at
+  ss and 0 C. In the core, the lower comparator's tail follows the timing ramp and couples it into V2 through
+  the input gate, and on that 20 MOhm node V2 wandered by 7 % every period and crept for tens of us after
+  power-up. The first period after start-up was then 0.5 % off, and the start-up rows missed at ss.
+* The first generator's N2 (w=8u l=16u) and N3 (w=2u l=8u) under the short N1 carried 10 nA at ss and fell at
+  0.48 %/K at ff, because a long N3 has as low a threshold as N2, so V2 clears 0.12 V only with N2 wider than N3.
+* A single N2 of w=24u l=8u over four N3 segments of w=32u l=0.18u carried 25 nA at ss, but V1 - V2 fell 0.76 %
+  over the supply range because N2 follows its drain, and bent 0.98 C at ff. N2 is now two series segments of
+  w=30u l=3.5u and N3 four segments of w=17.5u l=0.3u, which carry 33 nA at ss, move 0.05 % over the supply
+  range and bend at most 0.43 C. V1 - V2 falls at 0.38 %/K at ff, slightly steeper than at tt.
+
+Voltage-to-current converter
+----------------------------
+
+A plain five-transistor OTA with an NMOS mirror load gave 38 to 42 dB, because the lv NMOS has an Early voltage
+of only 3 to 8 V even at l=64u. The load is now a self-cascode NMOS pair.
+
+Pass and copy units of w=0.5u l=80u leaked about 1.1 nS each through the gate oxide at 0.75 V, which cut the OTA
+gain to 42 dB. Units of w=0.3u l=48u leak less, but the tunnelling current still holds the OTA at 49 dB at tt
+and 54 dB at ss.
+
+A 1 pF Miller capacitor with a 120 kOhm nulling resistor gave 17 degrees of phase margin, because the pass stage
+has a gain of only about 2.4 and the capacitor mostly loaded res. A 2 MOhm nulling resistor (rppd with b=15)
+and 2.25 pF give 71 to 84 degrees.
+
+With en low the core drew 1.4 uA, because the pull-up on the pass gate drove the OTA input pair backwards into
+its load. A series switch now cuts the OTA output from the gate while the core is off.
+
+The enable start-up took 25 to 32 us. The Miller capacitor sat at vdd while off, kicked res below vss when en
+rose and then recharged through the nulling resistor. Its zero node is now held near its working voltage while
+off, with the resistor switched away from res, and I in R settles within 1 % in 12.3 us at ss.
+
+A discharge diode and copy of w=20u l=25u ran at a VGS of 33 mV at ff and 70 C, so the copy sank up to 78 %
+more than the charge copy. They are now w=5u l=100u.
+
+A replica built as one 3u device did not match the 0.3u pass units because of the narrow-width effect. It is
+now built from the same five units.
+
+Comparators and latch
+---------------------
+
+The first comparator took 543 ns, because its gain device tripped well below the balance of the mirror, so the
+first-stage output had to swing 0.3 V on a few nA. The gain device is now sized near the mirror's current
+density (w=0.75u l=1u), which gives about 230 ns. A much weaker gain device was faster but its trip level sat
+above the first stage's output range at low common mode, and the lower comparator never tripped at 0.12 V.
+
+The latch inputs tripped at vdd/2, so the slow comparator edge turned the supply drift of that threshold into
+5.4 ns per comparator. Strong NMOS inputs with weak PMOS (w=0.15u l=2u) put the trip point near VTN, about 2 ns.
+
+At en, the bias start-up pulls pbias close to vss for about 1 us, which drove both comparator outputs high and
+let osc rise for 18 ns. osc is now taken from the reset-dominant side of the latch.
+
+A single reset switch on cap leaked 2.1 nA at ff and 70 C. The reset is now two stacked switches whose middle
+node is lifted to vdd while the core runs, and it leaks 0.05 nA.
+
+A discharge switch of w=0.5u l=0.5u fed 0.1 to 0.3 nA of gate tunnelling current into cap, rising with vdd, so
+the discharge ramp grew 41 ns at 1.32 V. The switch is now w=0.15u l=0.13u.
+
+With the charge-switch wells at vdd, ich moved 30 mV over the supply range through the body effect. The wells
+now sit on ich.
+
+A 10 ns time step left 5 ns of noise on the period in the latch bench, and in the core a 20 ns step read the
+period 0.1 % short. The benches take a 100 ns step with trtol=1, which agrees within 0.01 % with a 5 ns step.
+
+Core
+----
+
+The comparator inputs kick V1, V2 and the bias lines at every edge of the oscillator, and the kick held them
+outside 1 % of their final values, so a plain settling test never passed. The core now holds 0.6 pF of cap_cmim
+on V1 and on V2 and 0.3 pF on each bias line, which leaves a ripple of about 1 % of each node in the periodic
+steady state. The bias_start bench therefore takes each node's final envelope over the last two periods,
+widened by 1 % of its mean, as the final state, and prints the ripple beside the settling time.
+
+Logic input bridge
+------------------
+
+The first whole-sensor run through d_cosim read 1161 counts where the logic alone, in Icarus, reads 1153 for
+the same oscillator period. The Verilog side saw about one extra reference-clock edge every hundred cycles. The
+adc_bridge had a 20 mV window, and where an analog time point landed inside it the bridge put out the unknown
+state, so Verilog saw two rising edges (0 to x, then x to 1). A window of 2 uV around mid-supply leaves no
+time point inside it, and the count then agrees with the pure Icarus run.

@@ -1,0 +1,173 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+
+
+def square_wave(period, count, rise=0.01, step=0.001, start=0.0, low=0.0, high=1.2):
+    """Samples of a trapezoid wave whose rising edges cross mid-supply at start + k * period + rise / 2."""
+    times, values = [], []
+    time = 0.0
+    while time < start + count * period:
+        phase = (time - start) % period if time >= start else period - 0.001
+        if phase < rise:
+            value = low + (high - low) * phase / rise
+        elif phase < period / 2:
+            value = high
+        elif phase < period / 2 + rise:
+            value = high - (high - low) * (phase - period / 2) / rise
+        else:
+            value = low
+        times.append(time)
+        values.append(value)
+        time += step
+    return times, values
+
+
+def test_rising_edges_known_period():
+    times, values = square_wave(period=2.0, count=6)
+    edges = measure.rising_edges(times, values, 0.6)
+    assert measure.settled_period(edges) == pytest.approx(2.0, rel=1e-6)
+    assert edges[1] == pytest.approx(2.005, abs=1e-6)
+
+
+def test_rising_edges_ignores_falling_edges():
+    times = [0, 1, 2, 3, 4, 5]
+    values = [1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
+    assert measure.rising_edges(times, values, 0.6) == pytest.approx([2.5])
+
+
+def test_settled_period_uses_the_last_periods():
+    edges = [0.0, 3.0, 5.0, 7.0, 9.0, 11.0]
+    assert measure.settled_period(edges, count=4) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_period(edges[:3], count=4)
+
+
+def test_first_valid_edge():
+    edges = [0.0, 1.0, 2.5, 4.5, 6.5, 8.5]
+    assert measure.first_valid_edge(edges, 2.0) == pytest.approx(2.5)
+    assert measure.first_valid_edge(edges, 2.0, tolerance=0.3) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_valid_edge(edges, 5.0)
+
+
+def test_two_point_trim_is_exact_on_a_line():
+    temperatures = [0, 10, 20, 60, 70]
+    line = [18.0 - 0.03 * temperature for temperature in temperatures]
+    assert measure.two_point_trim(temperatures, line) == pytest.approx(temperatures)
+
+
+def test_two_point_trim_keeps_sign_and_size():
+    temperatures = [0, 10, 35, 60, 70]
+    bowed = [18.0 - 0.03 * temperature for temperature in temperatures]
+    bowed[2] += 0.03  # one degree of period error at 35 C
+    readings = measure.two_point_trim(temperatures, bowed)
+    assert readings[2] - 35 == pytest.approx(-1.0)
+    assert measure.worst_error(temperatures, readings) == pytest.approx(-1.0)
+
+
+def test_two_point_trim_needs_its_points():
+    with pytest.raises(measure.MeasureError):
+        measure.two_point_trim([0, 10, 70], [1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.two_point_trim([10, 60], [2.0, 2.0])
+
+
+def test_worst_error_in_both_orders():
+    temperatures = [0, 30, 45, 70]
+    first = [0.5, 30.2, 44.1, 70.3]
+    second = [-0.5, 29.8, 45.9, 69.7]
+    assert measure.worst_error(temperatures, first) == pytest.approx(-0.9)
+    assert measure.worst_error(temperatures, second) == pytest.approx(0.9)
+    assert measure.worst_error(temperatures, first, 30, 45) == pytest.approx(-0.9)
+    assert measure.worst_error(list(reversed(temperatures)), list(reversed(first)), 30, 45) == pytest.approx(-0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error(temperatures, first, 80, 90)
+
+
+def test_reading_shift_both_orders_and_sign():
+    slope = -0.03
+    assert measure.reading_shift([18.0, 18.015, 18.03], slope) == pytest.approx(1.0)
+    assert measure.reading_shift([18.03, 18.015, 18.0], -slope) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.reading_shift([18.0], slope)
+    with pytest.raises(measure.MeasureError):
+        measure.reading_shift([18.0, 18.1], 0.0)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0  0.0\n 1e-6 1.2\n 2e-6 0.0\n")
+    times, values = measure.read_wrdata(good)
+    assert times == [0.0, 1e-6, 2e-6]
+    assert values == [0.0, 1.2, 0.0]
+
+
+@pytest.mark.parametrize("text", ["", "0.0 0.0\n", "0.0 0.0\n1e-6 abc\n", "0.0 0.0 1.0\n1.0 1.0 1.0\n",
+                                  "0.0 0.0\n2e-6 1.2\n1e-6 0.0\n", "0.0 nan\n1e-6 1.2\n"])
+def test_read_wrdata_refuses_garbled_input(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_square_wave_helper_is_sane():
+    times, values = square_wave(period=1.0, count=3)
+    assert max(values) == pytest.approx(1.2)
+    assert not any(math.isnan(value) for value in values)
+
+
+def test_settle_time_of_a_step():
+    times = [0.1 * index for index in range(100)]
+    values = [0.0 if time < 2.0 else 0.5 for time in times]
+    assert measure.settle_time(times, values) == pytest.approx(2.0)
+
+
+def test_settle_time_of_an_exponential_in_both_directions():
+    times = [0.01 * index for index in range(2000)]
+    rising = [1.0 - math.exp(-time) for time in times]
+    falling = [1.0 + math.exp(-time) for time in times]
+    # within 1 % of 1.0 once exp(-t) is 0.01, at t = 4.605
+    assert measure.settle_time(times, rising) == pytest.approx(4.61, abs=0.02)
+    assert measure.settle_time(times, falling) == pytest.approx(4.61, abs=0.02)
+
+
+def test_settle_time_refuses_a_signal_still_moving():
+    times = [float(index) for index in range(50)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, [float(index) for index in range(50)], tail=10)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times[:5], [1.0] * 5)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, [0.0] * 50)
+
+
+def test_settle_into_envelope_keeps_the_final_ripple():
+    times = [0.01 * index for index in range(3001)]
+    step = [(1.0 if time >= 5.0 else 0.0) + 0.03 * math.sin(2 * math.pi * time) for time in times]
+    assert measure.settle_into_envelope(times, step, 20.0) == pytest.approx(5.0, abs=0.011)
+    decay = [1.0 - math.exp(-time) + 0.03 * math.sin(2 * math.pi * time) for time in times]
+    # inside the ripple envelope widened by 1 % once exp(-t) is below 0.01, at about 4.6
+    assert 3.5 < measure.settle_into_envelope(times, decay, 20.0) < 4.7
+    falling = [1.0 + math.exp(-time) + 0.03 * math.sin(2 * math.pi * time) for time in times]
+    assert 3.5 < measure.settle_into_envelope(times, falling, 20.0) < 4.7
+
+
+def test_settle_into_envelope_refuses_a_bad_window():
+    times = [float(index) for index in range(10)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_into_envelope(times, [1.0] * 10, 20.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_into_envelope(times, [0.0] * 10, 5.0)
