@@ -22,11 +22,13 @@ sweep:
 mc:
 	signoff sim $(CONFIG) period --corner tt --samples 100
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# pending is printed whatever the verdict
 test: cosim
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 layout pex model logic:
 	@echo "make $@: not built yet, see signoff/pending" >&2

@@ -4,6 +4,60 @@ Design notes
 Each entry is a failure met while building the first cut, with its cause and the fix that was kept. Figures
 come from schematic runs of the block benches named in each section.
 
+Operating point
+---------------
+
+The architecture's operating point was a target. The kept design sits at the figures below, measured on the
+schematic at tt, 1.2 V and 27 C. VTN and k come from the vtgen bench, alpha from the sweep bench of
+``signoff run signoff/pomtic.toml``, and the rest from the operating_point bench
+(``signoff sim signoff/pomtic.toml operating_point --corner tt``). That bench takes Ceff as the current of the
+charge switch over the slope of the middle half of the rising ramp, with the whole core attached, and each
+delay from the comparator's threshold crossing on cap to the osc edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Kept design
+   * - V1, V2
+     - 0.32 V, 0.15 V
+     - 0.268 V, 0.168 V
+   * - VTN of N1
+     - not given
+     - 0.336 V
+   * - k, (V1 - V2) / VTN
+     - not given
+     - 0.298
+   * - current into cap
+     - 50 nA
+     - 49.9 nA
+   * - Ceff
+     - 2.6 pF
+     - 4.22 pF
+   * - delay of the upper and the lower comparator
+     - about 0.2 us each
+     - 194 ns and 160 ns
+   * - alpha
+     - -0.18 %/K
+     - -0.323 %/K
+   * - T
+     - 18 us
+     - 17.69 us
+
+V1 has to sit below the threshold of its own device (see the threshold generator below), which left a swing of
+100 mV where the target had 170 mV. The capacitor grew from 2.4 to 4.0 pF of cap_cmim to keep T near 18 us on
+the same current, and the comparator gates and the wiring add about 0.2 pF. The ramp runs on past each threshold
+for one comparator delay before it turns, so each half period holds both delays and
+T = 2 Ceff (V1 - V2) / I + 2 (td upper + td lower), which gives 17.62 us against the 17.69 us simulated. Each
+delay stays near 1 % of T.
+
+alpha is almost twice the estimate, because k itself falls with temperature. V1/VTN falls a little and V2/VTN
+rises a little from 0 to 70 C, so V1 - V2 falls faster than VTN. Over the corners Ceff runs from 3.81 pF (ff) to 4.62 pF (ss) and T from 10.68 us (ff, 70 C) to
+26.16 us (ss, 0 C), which is 0.60 T to 1.48 T, a little wider than the 0.68 T to 1.42 T of the estimate. By the
+architecture's window, 65 periods of 26.16 us and 67 us still fit in 2 ms, and 64 periods of 10.68 us at
+0.345 %/K give 2.4 counts per C, so the kept T needed no move.
+
 Bias source
 -----------
 
@@ -65,7 +119,7 @@ and 54 dB at ss.
 
 A 1 pF Miller capacitor with a 120 kOhm nulling resistor gave 17 degrees of phase margin, because the pass stage
 has a gain of only about 2.4 and the capacitor mostly loaded res. A 2 MOhm nulling resistor (rppd with b=15)
-and 2.25 pF give 71 to 84 degrees.
+and 2.25 pF give 70 to 83 degrees.
 
 With en low the core drew 1.4 uA, because the pull-up on the pass gate drove the OTA input pair backwards into
 its load. A series switch now cuts the OTA output from the gate while the core is off.

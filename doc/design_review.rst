@@ -79,3 +79,51 @@ R1 came from a second reading of the plan and the specification. Status names wh
      - A second configuration of kind analog for pomtic_core, run on every landing, with one row on that block,
        and the sweep and model benches reading the netlist extracted from that same layout.
      - Not built yet: the layout is pending, and the pending row names this rule.
+
+Block runs for the review
+-------------------------
+
+Each figure comes from a schematic run of the named bench with ``signoff sim signoff/pomtic.toml BENCH`` at the
+named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 30 40
+
+   * - Id
+     - Bench and corner
+     - Figure
+     - Result
+   * - DR1
+     - v2i at ff (1.32 V, 70 C)
+     - idis at 0.10 V and at 0.12 V of drain, against idis at 0.40 V
+     - 0.888 and 0.939. V2 is 0.125 V there (vtgen at ff), so the discharge copy sits above its knee, and
+       the remaining slope of the lv NMOS is covered by the sweep at ff (error_c 0.64 C).
+   * - DR2
+     - loop at ss
+     - phase margin, loop gain at DC, OTA gain, unity-gain frequency
+     - 82.6 degrees, 62.5 dB, 53.8 dB, 83 kHz. The loop gain meets 60 dB; the OTA alone does not, because gate
+       tunnelling in the pass and copy gates loads its output.
+   * - DR2
+     - startup and bias_start at ss
+     - enable_us, settle of I in R
+     - 31.5 us and 14.7 us.
+   * - DR3
+     - comp at ff 27 C, 1.08 and 1.32 V
+     - delay from the input crossing to the latch flipping, upper and lower
+     - Upper 215.6 and 211.1 ns, lower 161.7 and 159.4 ns, so both delays together move 6.8 ns against the
+       12 ns budget. The supply bench at ff gives a reading shift of 0.09 C.
+   * - DR8
+     - startup at ff 70 C 1.08 V, and at ss 0 C 1.32 V
+     - supply_us, enable_us
+     - 34.7 us and 35.9 us at ff, and 32.3 us and 34.0 us at ss.
+   * - DR8
+     - startup at tt with worst and with best passives, 1.2 V, 27 C (a development configuration that adds
+       these two corners to signoff/pomtic.toml)
+     - supply_us, enable_us
+     - 46.0 us and 47.5 us with worst passives, 32.6 us and 33.9 us with best. The worst-passive crossing is
+       the closest of all to the 50 us limit.
+   * - DR8
+     - vtgen at ff 70 C 1.08 V
+     - V2
+     - 0.123 V, above the 0.12 V floor of the discharge copy.

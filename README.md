@@ -26,10 +26,11 @@ to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
 
 The period is
 
-    T = 2 Ceff (V1 - V2) / I + 2 td,   I = vref / (M R)
+    T = 2 Ceff (V1 - V2) / I + 2 (tu + tl),   I = vref / (M R)
 
 where Ceff is the capacitance of the timing node, M = 5 is the ratio of the current copies to the resistor
-branch and td is the comparator delay. The voltage-to-current converter forces vref across a 2 MOhm rppd
+branch, and tu and tl are the delays of the upper and the lower comparator. The ramp runs on past each
+threshold for one delay before it turns, so each half period holds both. The voltage-to-current converter forces vref across a 2 MOhm rppd
 resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2 falls with the threshold. T falls by
 0.32 %/K at the typical corner.
 
@@ -108,7 +109,25 @@ schematic netlists with estimated wire loads, at the corners tt (1.2 V, 27 C), s
 capacitors worst) and ff (1.32 V, 70 C, best). No layout is drawn yet, so no figure is extracted, and no figure
 comes from the model. Errors are taken after the two-point trim; the spread is taken before it.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.083 C | 0.032 C | 0.640 C | met on the schematic |
+| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.069 C | 0.014 C | 0.583 C | missed at ff on the schematic |
+| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.060 C | 0.210 C | 0.091 C | met on the schematic |
+| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.59 % | | | met on the schematic |
+| power, analog power while converting | at most 7 uW | 3.07 uW | | | met on the schematic |
+| power_low, the same (stretch) | at most 3 uW | 3.07 uW | | | missed on the schematic |
+| startup_supply, first valid edge after the supply ramp | at most 50 us | 39.0 us | 30.6 us | 35.9 us | met on the schematic |
+| startup_enable, first valid edge after en | at most 50 us | 40.4 us | 31.5 us | 37.0 us | met on the schematic |
+| bias_startup, self-biased blocks within 1 % | at most 20 us | 14.0 us | 14.7 us | 11.2 us | met on the schematic |
+| loop_stability, phase margin of the loop | at least 60 degrees | 77.3 | 82.6 | 70.3 | met on the schematic |
+| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.16 | 0.24 | 0.60 | met on the schematic |
+| fast and fine resolution and conversion time, model agreement | | | | | not built yet (model) |
+| logic_bench, logic_reset | | | | | not built yet |
+| flow_setup, flow_hold, flow_violations | | | | | not built yet (flow) |
+
+A blank cell is a corner that the row does not take. In the sensor bench at tt a fast conversion lasts 1210 us
+from the start of the conversion with the core off.
 
 ## Use
 
