@@ -10,7 +10,8 @@ Operating point
 The architecture's operating point was a target. The kept design sits at the figures below, measured on the
 schematic at tt, 1.2 V and 27 C. VTN and k come from the vtgen bench, alpha from the sweep bench of
 ``signoff run signoff/pomtic.toml``, and the rest from the operating_point bench
-(``signoff sim signoff/pomtic.toml operating_point --corner tt``). That bench takes Ceff as the current of the
+(``signoff sim signoff/pomtic.toml operating_point --corner tt``, and ``--corner ss`` and ``ff`` for the
+corner figures below). That bench takes Ceff as the current of the
 charge switch over the slope of the middle half of the rising ramp, with the whole core attached, and each
 delay from the comparator's threshold crossing on cap to the osc edge.
 
@@ -53,9 +54,9 @@ T = 2 Ceff (V1 - V2) / I + 2 (td upper + td lower), which gives 17.62 us against
 delay stays near 1 % of T.
 
 alpha is almost twice the estimate, because k itself falls with temperature. V1/VTN falls a little and V2/VTN
-rises a little from 0 to 70 C, so V1 - V2 falls faster than VTN. Over the corners Ceff runs from 3.81 pF (ff) to 4.62 pF (ss) and T from 10.68 us (ff, 70 C) to
-26.16 us (ss, 0 C), which is 0.60 T to 1.48 T, a little wider than the 0.68 T to 1.42 T of the estimate. By the
-architecture's window, 65 periods of 26.16 us and 67 us still fit in 2 ms, and 64 periods of 10.68 us at
+rises a little from 0 to 70 C, so V1 - V2 falls faster than VTN. Over the corners Ceff runs from 3.81 pF (ff)
+to 4.62 pF (ss) and T from 10.68 us (ff, 70 C) to 26.16 us (ss, 0 C), which is 0.60 T to 1.48 T, a little
+wider than the 0.68 T to 1.42 T of the estimate. By the architecture's window, 65 periods of 26.16 us and 67 us still fit in 2 ms, and 64 periods of 10.68 us at
 0.345 %/K give 2.4 counts per C, so the kept T needed no move.
 
 Bias source

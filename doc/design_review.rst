@@ -118,8 +118,8 @@ named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
      - supply_us, enable_us
      - 34.7 us and 35.9 us at ff, and 32.3 us and 34.0 us at ss.
    * - DR8
-     - startup at tt with worst and with best passives, 1.2 V, 27 C (a development configuration that adds
-       these two corners to signoff/pomtic.toml)
+     - startup at tt with worst and with best passives, 1.2 V, 27 C (a development configuration, not
+       committed, that adds these two corners to signoff/pomtic.toml)
      - supply_us, enable_us
      - 46.0 us and 47.5 us with worst passives, 32.6 us and 33.9 us with best. The worst-passive crossing is
        the closest of all to the 50 us limit.

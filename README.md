@@ -30,9 +30,9 @@ The period is
 
 where Ceff is the capacitance of the timing node, M = 5 is the ratio of the current copies to the resistor
 branch, and tu and tl are the delays of the upper and the lower comparator. The ramp runs on past each
-threshold for one delay before it turns, so each half period holds both. The voltage-to-current converter forces vref across a 2 MOhm rppd
-resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2 falls with the threshold. T falls by
-0.32 %/K at the typical corner.
+threshold for one delay before it turns, so each half period holds both. The voltage-to-current converter
+forces vref across a 2 MOhm rppd resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2 falls with
+the threshold. T falls by 0.32 %/K at the typical corner.
 
 The threshold generator is the design's technique. Five ratioed transistors set V1 and V2 from width ratios
 against the bias current. A PMOS source from pbias (P1) feeds the diode N1, whose gate-source voltage is V1. N2,
