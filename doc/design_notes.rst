@@ -54,10 +54,10 @@ T = 2 Ceff (V1 - V2) / I + 2 (td upper + td lower), which gives 17.62 us against
 delay stays near 1 % of T.
 
 alpha is almost twice the estimate, because k itself falls with temperature. V1/VTN falls a little and V2/VTN
-rises a little from 0 to 70 C, so V1 - V2 falls faster than VTN. Over the corners Ceff runs from 3.81 pF (ff)
-to 4.62 pF (ss) and T from 10.68 us (ff, 70 C) to 26.16 us (ss, 0 C), which is 0.60 T to 1.48 T, a little
-wider than the 0.68 T to 1.42 T of the estimate. By the architecture's window, 65 periods of 26.16 us and 67 us still fit in 2 ms, and 64 periods of 10.68 us at
-0.345 %/K give 2.4 counts per C, so the kept T needed no move.
+rises a little from 0 to 70 C, so V1 - V2 falls faster than VTN. Over the corners Ceff runs from 3.81 pF (ff) to
+4.62 pF (ss) and T from 10.68 us (ff, 70 C) to 26.16 us (ss, 0 C), which is 0.60 T to 1.48 T, a little wider
+than the 0.68 T to 1.42 T of the estimate. By the architecture's window, 65 periods of 26.16 us and 67 us still
+fit in 2 ms, and 64 periods of 10.68 us at 0.345 %/K give 2.4 counts per C, so the kept T needed no move.
 
 Bias source
 -----------
