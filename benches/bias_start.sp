@@ -9,6 +9,7 @@ renable vdd en 10k
 
 .tran 50n 120u
 .control
+save v(xcore.nbias) v(xcore.v1) v(xcore.v2) v(xcore.res) v(osc)
 run
 wrdata bias.txt v(xcore.nbias)
 wrdata upper.txt v(xcore.v1)

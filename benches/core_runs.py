@@ -15,7 +15,6 @@ DECK = """pomtic core at {vdd} V and {temp} C
 .include "{header}"
 .include "{netlist}"
 .include "{cells}"
-.include "{root}/circuits/pomtic_core.spice"
 .include "{root}/benches/fixture.spice"
 .param vdd={vdd}
 .temp {temp}
@@ -27,7 +26,22 @@ renable enable en 10k
 
 .tran 100n {stop}
 .control
+save v(osc)
+* halt at the second rising edge, then run on for eight and a half of that first period
+stop when v(osc) > 0.6
 run
+delete all
+stop when v(osc) < 0.6
+resume
+delete all
+stop when v(osc) > 0.6
+resume
+meas tran first when v(osc)=0.6 rise=1
+meas tran second when v(osc)=0.6 rise=2
+let target = second + 8.5 * (second - first)
+delete all
+stop when time > $&target
+resume
 wrdata {name}.txt v(osc)
 .endc
 .end
@@ -38,7 +52,7 @@ class SimulationError(RuntimeError):
     """ngspice failed, or its waveform holds too few periods."""
 
 
-def settled_period(name, vdd, temp, stop=260e-6):
+def settled_period(name, vdd, temp, stop=400e-6):
     """Settled oscillator period in seconds at one supply and temperature, at the corner's process."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"

@@ -21,8 +21,15 @@ iinject 0 sense dc 0 ac 0
 vcharge ich 0 0.25
 vdischarge idis 0 0.15
 
-* resistor
+* wire loads of the block
+xwire_gate xdut.gate 0 cparasitic c=10f
+xwire_output xdut.output 0 cparasitic c=3f
+xwire_sense sense 0 cparasitic c=5f
+xwire_tail xdut.tail 0 cparasitic c=3f
+xwire_diode xdut.diode 0 cparasitic c=3f
 xwire_res res 0 cparasitic c=20f
+
+* resistor
 xr1 res r1 0 rppd w=0.5u l=246u
 xr2 r1 r2 0 rppd w=0.5u l=246u
 xr3 r2 r3 0 rppd w=0.5u l=246u

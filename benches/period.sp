@@ -9,7 +9,26 @@ venable enable 0 pwl(0 0 1u 0 1.01u {vdd})
 renable enable en 10k
 
 .tran 100n 300u
-.meas tran rise6 when v(osc)={vdd/2} rise=6
-.meas tran rise10 when v(osc)={vdd/2} rise=10
-.meas tran period_us param='(rise10 - rise6) / 4 * 1e6'
+.control
+save v(osc)
+* halt at the second rising edge, then run on for eight and a half of that first period
+stop when v(osc) > 0.6
+run
+delete all
+stop when v(osc) < 0.6
+resume
+delete all
+stop when v(osc) > 0.6
+resume
+meas tran first when v(osc)=0.6 rise=1
+meas tran second when v(osc)=0.6 rise=2
+let target = second + 8.5 * (second - first)
+delete all
+stop when time > $&target
+resume
+meas tran rise6 when v(osc)=0.6 rise=6
+meas tran rise10 when v(osc)=0.6 rise=10
+let period_us = (rise10 - rise6) / 4 * 1e6
+print period_us
+.endc
 .end

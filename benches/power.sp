@@ -10,7 +10,22 @@ renable enable en 10k
 
 .tran 100n 300u
 .control
+save v(osc) v(vdd) i(vsupply)
+* halt at the second rising edge, then run on for eight and a half of that first period
+stop when v(osc) > 0.6
 run
+delete all
+stop when v(osc) < 0.6
+resume
+delete all
+stop when v(osc) > 0.6
+resume
+meas tran first when v(osc)=0.6 rise=1
+meas tran second when v(osc)=0.6 rise=2
+let target = second + 8.5 * (second - first)
+delete all
+stop when time > $&target
+resume
 meas tran rise6 when v(osc)=0.6 rise=6
 meas tran rise10 when v(osc)=0.6 rise=10
 meas tran charge integ i(vsupply) from=$&rise6 to=$&rise10

@@ -39,10 +39,19 @@ xenable en enable_logic logic 0 sg13g2_buf_1
 
 .tran 100n 2.1m
 .control
+save v(clock) v(valid) v(osc_buffered) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16)
+* halt at valid, then run on for six periods of the oscillator as it ran before valid
+stop when v(valid) > 0.5
 run
+meas tran valid_rise when v(valid)=0.5 rise=1
+meas tran early2 when v(osc_buffered)=0.6 rise=2
+meas tran early6 when v(osc_buffered)=0.6 rise=6
+let target = valid_rise + 6.5 * (early6 - early2) / 4 + 2u
+delete all
+stop when time > $&target
+resume
 meas tran clock10 when v(clock)=0.6 rise=10
 meas tran clock20 when v(clock)=0.6 rise=20
-meas tran valid_rise when v(valid)=0.6 rise=1
 meas tran valid_fall when v(valid)=0.6 fall=1
 meas tran supply find v(vdd) at=$&valid_fall
 let bits = 0

@@ -7,8 +7,8 @@ from pathlib import Path
 import measure
 
 SUPPLY_RAMP = 1e-6
-ENABLE_OFF = 400e-6
-ENABLE_EDGE = 450e-6
+ENABLE_OFF = 300e-6
+ENABLE_EDGE = 350e-6
 
 
 def first_valid(edges, start):

@@ -19,6 +19,13 @@ xdut vdd_cell 0 en nbias pbias vref res res ich idis pomtic_v2i
 vcharge ich 0 0.25
 vdischarge idis 0 pwl(0 0.15 100u 0.15 100.01u 0.08 200u 0.4)
 
+* wire loads of the block
+xwire_gate xdut.gate 0 cparasitic c=10f
+xwire_output xdut.output 0 cparasitic c=3f
+xwire_sense res 0 cparasitic c=5f
+xwire_tail xdut.tail 0 cparasitic c=3f
+xwire_diode xdut.diode 0 cparasitic c=3f
+
 * resistor
 xwire_res res 0 cparasitic c=20f
 xr1 res r1 0 rppd w=0.5u l=246u

@@ -73,19 +73,4 @@ xdecouple_v2 v2 vss cap_cmim w=20u l=20u
 xdecouple_pbias pbias vdd cap_cmim w=14u l=14u $ 0.3 pf, to the rail that the gates are referred to
 xdecouple_nbias nbias vss cap_cmim w=14u l=14u
 
-* estimated wire loads
-xwire_cap cap vss cparasitic c=20f
-xwire_res res vss cparasitic c=30f
-xwire_v1 v1 vss cparasitic c=10f
-xwire_v2 v2 vss cparasitic c=10f
-xwire_above above vss cparasitic c=5f
-xwire_below below vss cparasitic c=5f
-xwire_ich ich vss cparasitic c=5f
-xwire_idis idis vss cparasitic c=5f
-xwire_nbias nbias vss cparasitic c=20f
-xwire_pbias pbias vss cparasitic c=20f
-xwire_osc osc vss cparasitic c=10f
-xwire_vref vref vss cparasitic c=10f
-xwire_en en vss cparasitic c=5f
-
 .ends pomtic_core

@@ -59,10 +59,4 @@ xreplica_sink replica_tail nbias vss vss sg13_lv_nmos w=2.5u l=8u $ 250 nA
 xreplica_switch replica hold_b replica_tail vss sg13_lv_nmos w=0.5u l=0.5u
 xpreset gate hold_b replica vss sg13_lv_nmos w=0.3u l=2u
 
-* wire load estimate
-xwire_gate gate vss cparasitic c=10f
-xwire_output output vss cparasitic c=3f
-xwire_sense sense vss cparasitic c=5f
-xwire_tail tail vss cparasitic c=3f
-xwire_diode diode vss cparasitic c=3f
 .ends pomtic_v2i
