@@ -8,13 +8,11 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open")
 
 DECK = """pomtic core at {vdd} V and {temp} C
 .include "{header}"
 .include "{netlist}"
-.include "{cells}"
 .include "{root}/benches/fixture.spice"
 .param vdd={vdd}
 .temp {temp}
@@ -24,7 +22,7 @@ vsupply vdd 0 {{vdd}}
 venable enable 0 pwl(0 0 1u 0 1.01u {{vdd}})
 renable enable en 10k
 
-.tran 100n {stop}
+.tran 50n {stop}
 .control
 save v(osc)
 * halt at the second rising edge, then run on for eight and a half of that first period
@@ -57,8 +55,7 @@ def settled_period(name, vdd, temp, stop=400e-6):
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(vdd=vdd, temp=temp, stop=stop, name=name, root=ROOT,
-                                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                cells=os.path.expandvars(STANDARD_CELLS)))
+                                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):

@@ -30,7 +30,7 @@ xreplica_r14 replica_r13 replica_r14 0 rppd w=0.5u l=246u
 xreplica_r15 replica_r14 replica_r15 0 rppd w=0.5u l=246u
 xreplica_r16 replica_r15 0 0 rppd w=0.5u l=246u
 
-.tran 100n 300u
+.tran 50n 300u
 .control
 save v(vdd) v(osc) v(xcore.cap) v(xcore.v1) v(xcore.v2) v(xcore.res) v(xcore.ich) i(vreplica_charge)
 * halt at the second rising edge, then run on for eight and a half of that first period

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 venable enable 0 pwl(0 0 1u 0 1.01u {vdd})
 renable enable en 10k
 
-.tran 100n 300u
+.tran 50n 300u
 .control
 save v(osc)
 * halt at the second rising edge, then run on for eight and a half of that first period

@@ -37,7 +37,7 @@ aoutputs [enable_d c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 val
 * core_en drives en through a standard cell
 xenable en enable_logic logic 0 sg13g2_buf_1
 
-.tran 100n 2.1m
+.tran 50n 2.1m
 .control
 save v(clock) v(valid) v(osc_buffered) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16)
 * halt at valid, then run on for six periods of the oscillator as it ran before valid

@@ -8,7 +8,7 @@ vsupply vdd 0 pwl(0 0 1u 0 2u {vdd})
 venable enable 0 pwl(0 0 1u 0 2u {vdd} 300u {vdd} 300.01u 0 350u 0 350.01u {vdd})
 renable enable en 10k
 
-.tran 100n 800u
+.tran 50n 800u
 .control
 save v(osc)
 * halt at the enable edge, then run on for 60 us and six periods of the first run

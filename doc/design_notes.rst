@@ -130,7 +130,16 @@ rose and then recharged through the nulling resistor. Its zero node is now held 
 off, with the resistor switched away from res, and I in R settles within 1 % in 12.3 us at ss.
 
 A discharge diode and copy of w=20u l=25u ran at a VGS of 33 mV at ff and 70 C, so the copy sank up to 78 %
-more than the charge copy. They are now w=5u l=100u.
+more than the charge copy. They were then drawn at w=5u l=100u.
+
+At w=5u l=100u the discharge diode's gate settled with a time constant of about 5 us from 0 V at en, and at
+tt it was still 1.5 mV low when the first discharge began, 4.5 % of the discharge current. The first period
+ran 1.4 % long, so the first valid edge was the second one, at 40 to 42 us on the extracted core and 47.8 us
+with typical transistors and worst passives on the schematic. A precharge of sink from a copy and diode at
+twenty times the current, switched by the converter's preset timer, was tried first. It helped the supply
+ramp but not the enable edge, because the timer's window closes before the amplifier settles. The diode and
+copy are now w=3.5u l=70u at the same W/L. Their mismatch rises from 0.48 % to 0.64 % of idis in a 200-sample
+DC run at tt, and the first period is then within 0.03 % of the settled one.
 
 A replica built as one 3u device did not match the 0.3u pass units because of the narrow-width effect. It is
 now built from the same five units.
@@ -170,6 +179,20 @@ on V1 and on V2 and 0.3 pF on each bias line, which leaves a ripple of about 1 %
 steady state. The bias_start bench therefore takes each node's final envelope over the last two periods,
 widened by 1 % of its mean, as the final state, and prints the ripple beside the settling time.
 
+Simulation settings
+-------------------
+
+With a 100 ns step limit, the extracted and the schematic core at ff read two periods out of about nine
+0.9 % short, whenever a time point landed at one phase of the latch's switching. The sweep then read 1.78 C of
+error at 30 C. A 50 ns limit gives the same period as a 20 ns one within 0.001 us, and every core transient
+now runs with it.
+
+Two of 200 mismatch samples, the sweep at ss and 1.32 V and the sweep with worst passives stopped with
+'timestep too small' at the vref node just after en rose. Each such run passed with any small change to the
+tolerances, so the failure is one of convergence and not of the circuit. The current tolerance abstol is now
+1e-13, which suits currents of a few nA, and every node has a 10 TOhm shunt (rshunt), which leaks 20 fA from
+the timing node against 50 nA of ramp current. All four runs complete with both settings.
+
 Logic input bridge
 ------------------
 
@@ -178,3 +201,40 @@ the same oscillator period. The Verilog side saw about one extra reference-clock
 adc_bridge had a 20 mV window, and where an analog time point landed inside it the bridge put out the unknown
 state, so Verilog saw two rising edges (0 to x, then x to 1). A window of 2 uV around mid-supply leaves no
 time point inside it, and the count then agrees with the pure Icarus run.
+
+Layout
+------
+
+The core is drawn by layout/pomtic_core.py from the kit's PCells. Each entry below was met while drawing it,
+and the checks named are those of ``signoff run signoff/pomtic_core.toml --only drc,lvs`` on the block alone
+or on the whole core.
+
+A source or drain strip of a w=0.3u device holds less than the 0.09 um2 of Metal1 that rule M1.d asks for. The
+transistor helpers lengthen short strips away from the gate contact.
+
+A single via stack leaves Metal2 to Metal4 landings of 0.058 um2, under the 0.144 um2 of rules M2.d and M3.d.
+Every stack that ends on a layer with no wire gets square landings of its own.
+
+The kit's PCells draw a device with w under 0.3u with 0.3 um end pads on its active, which moves the gate and
+the drain strip. The latch's five w=0.15u devices are placed by a helper that reads the strips and the gate from
+the PCell instead of assuming them.
+
+PMOS rows of w=0.3u at a pitch under about 1.2 um broke pSD.b between the rows' own implants. Each PMOS array
+has one pSD box over the whole array.
+
+An ntap1 on the corner of a wide n-well left a sliver of the buried layer that the deck generates under wells,
+under 1 um wide (NBL.a). Each well runs 1 um past its last tie.
+
+The comparator's tail well first had one tie, and the input pair's far end lay more than 20 um from it (LU.a).
+The well has a tie at each end.
+
+The first assembly left the latch's supply and enable open. A Metal3 branch that ended on a Metal4 trunk had no
+via where the two crossed, so LVS found the latch's PMOS bodies and its enable gates on nets of their own. Every
+branch now ends in a via on its trunk.
+
+The timing node's first vertical run started 0.8 um beside the capacitor's exit stack, which broke the Via3
+spacing (V3.b). The run now starts on the exit itself.
+
+The resistor row first tied the two end units to vss by their positions in the row. A role list with one more
+unit of R would then have shorted that unit to vss instead of adding it to the string, and LVS, which drops
+shorted dummies, could not have seen the slip. Dummies are now found by their role.

@@ -135,8 +135,7 @@ RESISTOR_PITCH = 1.5
 
 def draw_resistors(drawing, cell):
     """R and the bias resistor as equal straight rppd units in one row: a dummy, eight units of R, the six bias
-    units, the other eight units of R and a dummy. Returns the Metal3 ends of res and source and the Metal1 vss
-    rail."""
+    units, the other eight units of R and a dummy. Returns Metal3 pads on res, source and the vss rail."""
     unit = drawing.pcell("rppd", w="0.5u", l=f"{RESISTOR_LENGTH:g}u")
     roles = ["dummy"] + ["core"] * 8 + ["bias"] * 6 + ["core"] * 8 + ["dummy"]
     pads = []
@@ -175,7 +174,7 @@ def draw_resistors(drawing, cell):
     drawing.wire(cell, "Metal2", x1, jump, x2, jump, 0.3)
     to_rail(core[-1])
     to_rail(bias[-1])
-    for index in (0, len(roles) - 1):
+    for index in (index for index, role in enumerate(roles) if role == "dummy"):
         x, y = pads[index]["bottom"]
         drawing.via(cell, x, y, "Metal1", "Metal2")
         drawing.wire(cell, "Metal2", x, y, x, rail, 0.3)
@@ -610,21 +609,21 @@ def draw_v2i(d, cell):
     ch.drop("output", xl + 68.53, top)
 
     # discharge diode and copy on one gate bar
-    xd = 113.0
-    unit = d.pcell("nmos", w="5u", l="100u", ng="1")
-    d.place(cell, unit, xd, 13.4)
+    xd, width, length = 113.0, 3.5, 70.0
+    unit = d.pcell("nmos", w=f"{width:g}u", l=f"{length:g}u", ng="1")
+    d.place(cell, unit, xd, 18.4 - width)
     d.place(cell, unit, xd, 19.6)
-    box(cell, "GatPoly", xd + 0.34, 18.4, xd + 100.34, 19.6)
-    sink = xd + 99.8
+    box(cell, "GatPoly", xd + 0.34, 18.4, xd + length + 0.34, 19.6)
+    sink = xd + length - 0.2
     via(cell, sink, 19.0, "GatPoly", "Metal1")
-    box(cell, "Metal1", sink - 0.18, 18.87, xd + 100.61, 19.13)
-    box(cell, "Metal1", xd + 100.45, 18.4, xd + 100.61, 19.13)
-    box(cell, "Metal1", xd + 0.07, vss_low, xd + 0.23, 24.6)
+    box(cell, "Metal1", sink - 0.18, 18.87, xd + length + 0.61, 19.13)
+    box(cell, "Metal1", xd + length + 0.45, 18.4, xd + length + 0.61, 19.13)
+    box(cell, "Metal1", xd + 0.07, vss_low, xd + 0.23, 19.6 + width)
     via(cell, sink, 19.0, "Metal1", "Metal2")
     wire(cell, "Metal2", sink, 19.0, sink, 25.0, 0.2)
     via(cell, sink, 25.0, "Metal1", "Metal2")
     ch.drop("sink", sink, 25.0)
-    ch.drop("idis", xd + 100.53, 24.6)
+    ch.drop("idis", xd + length + 0.53, 19.6 + width)
 
     # small pmos row under the vdd rail
     py = 50.6
