@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before the first circuit was drawn, by working concrete cases through it at the worst
 corner. This table keeps each fault that held for the plan, the fix taken, and the test or run that covers it.
-R1 came from a second reading of the plan and the specification. Status names what has been run so far.
+R1 came from a second reading of the plan and the specification, and DR9 to DR13 from a review of the
+plan's model, verification and layout sections. Status names what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +79,46 @@ R1 came from a second reading of the plan and the specification. Status names wh
        could be fed a schematic netlist.
      - A second configuration of kind analog for pomtic_core, run on every landing, with one row on that block,
        and the sweep and model benches reading the netlist extracted from that same layout.
-     - Not built yet: the layout is pending, and the pending row names this rule.
+     - signoff/pomtic_core.toml holds drc, lvs, pex and the row period_fast_window, and its fault (the end
+       dummy of the resistor row wired into R) fails lvs. Every bench of signoff/pomtic.toml that includes the
+       core simulates the netlist extracted from build/gds/pomtic_core.gds. Run. The model is pending.
+   * - DR9
+     - high
+     - The model's delays, fitted on the comparator bench, differ from the core's, and one current for both
+       ramps misses the discharge copy's loss near V2.
+     - Ceff, tu and tl come from one run of the extracted core at 27 C at each corner, ich and idis are fitted
+       apart, and 0 and 70 C stay out of the fit.
+     - model.agreement_pct at every corner. Not built yet (the model is pending). On the extracted core at tt
+       the operating_point bench reads 276 ns and 234 ns of delay against 194 ns and 161 ns on the schematic.
+   * - DR10
+     - high
+     - A device probe finds nothing in the extracted netlist, and only labelled nets can be probed under a
+       layout fault.
+     - cap, v1, v2, res, nbias and pbias are labelled in the top cell, and Ceff comes from the converter's
+       charge current over the slope of v(xcore.cap).
+     - The labels are drawn and LVS matches with them. The operating_point bench takes the charge current from
+       a converter replica in the deck and runs on the extracted core. The model part is pending.
+   * - DR11
+     - high
+     - LVS refuses ideal elements, and wire loads inside pomtic_v2i would leave the loop bench on bare nets once
+       removed.
+     - Circuit files hold devices only, and wire loads live in the decks. The loop bench reads the capacitance
+       of gate, output, tail, diode and res from the extracted netlist.
+     - lvs in signoff/pomtic_core.toml and loop_stability at every corner (benches/loop.py). Run.
+   * - DR12
+     - medium
+     - A count's floor or ceiling reads a resolution near the limit on a design with a finer LSB, and the
+       model's first edge moves the measured conversion time.
+     - Resolution from the model's T at 0.1 C steps, and conversion time as the larger of the Icarus run and
+       64 cycles + (2^k + 1) T_max + 3 cycles.
+     - model.fast_lsb_c, fast_ms, fine_lsb_c and fine_ms. Not built yet (the model is pending).
+   * - DR13
+     - medium
+     - A clean-clone CI took 15 minutes on 8 cores with the sensor bench at ff on the critical path, and the
+       extracted core, the analog configuration and more benches add roughly as much again.
+     - Every core transient saves only the nodes it measures and stops once its measure is taken, and the two
+       configurations run side by side.
+     - Timed .ci/run on a clean clone, named in the README. Run.
 
 Block runs for the review
 -------------------------
@@ -127,3 +167,159 @@ named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
      - vtgen at ff 70 C 1.08 V
      - V2
      - 0.123 V, above the 0.12 V floor of the discharge copy.
+
+Crossing runs
+-------------
+
+Each crossing ran the shortest bench of every block and the startup, sweep and supply benches of the core once
+with ``make crossings`` (``signoff sim signoff/crossings.toml``), outside CI, on the extracted core with
+the discharge devices at w=3.5u l=70u. The runs used abstol=1e-13 but not yet the node shunt (rshunt), and the
+benches with worst passives, whose sweep stopped on a convergence fault without it, were run again with both
+settings.
+The sweep bench sweeps 0 to 70 C itself, so the sweep and supply figures of sf and fs are the same at 0 and 70 C.
+A blank cell is a bench that did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 12 12 10 16
+
+   * - Crossing
+     - error_c
+     - error_skin_c
+     - shift_c
+     - supply_us
+     - enable_us
+     - V2
+     - comparator delay, upper and lower
+   * - ss, 0 C, 1.32 V
+     - 0.074 C
+     - 0.064 C
+     - 0.093 C
+     - 32.7 us
+     - 35.1 us
+     - 0.210 V
+     - 246 ns, 184 ns
+   * - ff, 70 C, 1.08 V
+     - 0.761 C
+     - 0.614 C
+     - 0.412 C
+     - 23.7 us
+     - 14.1 us
+     - 0.123 V
+     - 207 ns, 154 ns
+   * - sf, 1.2 V, 0 C
+     - 0.092 C
+     - 0.082 C
+     - 0.287 C
+     - 25.0 us
+     - 27.0 us
+     - 0.194 V
+     - 217 ns, 140 ns
+   * - sf, 1.2 V, 70 C
+     - 0.092 C
+     - 0.082 C
+     - 0.287 C
+     - 21.3 us
+     - 23.4 us
+     - 0.169 V
+     - 190 ns, 102 ns
+   * - fs, 1.2 V, 0 C
+     - 0.386 C
+     - 0.273 C
+     - 0.065 C
+     - 20.7 us
+     - 22.6 us
+     - 0.162 V
+     - 264 ns, 222 ns
+   * - fs, 1.2 V, 70 C
+     - 0.386 C
+     - 0.273 C
+     - 0.065 C
+     - 16.8 us
+     - 18.8 us
+     - 0.136 V
+     - 236 ns, 194 ns
+   * - tt, worst passives
+     - 0.064 C
+     - 0.029 C
+     - 0.129 C
+     - 25.4 us
+     - 27.6 us
+     - 0.166 V
+     - 253 ns, 195 ns
+   * - tt, best passives
+     - 0.163 C
+     - 0.107 C
+     - 0.191 C
+     - 17.6 us
+     - 19.5 us
+     - 0.170 V
+     - 209 ns, 156 ns
+   * - ss, best passives
+     - 0.237 C
+     - 0.209 C
+     - 0.319 C
+     - 21.5 us
+     - 22.6 us
+     - 0.212 V
+     - 199 ns, 141 ns
+   * - ff, worst passives
+     - 0.489 C
+     - 0.417 C
+     - 0.238 C
+     - 33.9 us
+     - 36.2 us
+     - 0.120 V
+     - 246 ns, 191 ns
+
+No block stopped working and no row of the specification was missed at any crossing, so no crossing became a
+corner of its own. The discharge copy keeps at least 0.885 of its current at 0.10 V of drain at every crossing
+(v2i bench), and V2 stays at or above 0.120 V.
+
+Design targets
+--------------
+
+These are the project's margins, not rows of the specification. Figures at the corners come from
+``make test`` (``signoff run signoff/pomtic.toml``) on the extracted core, and at the crossings from the table
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - Target
+     - Limit
+     - Worst figure
+     - Status
+   * - Start-up, supply and enable
+     - 40 us
+     - 36.2 us (enable, ff with worst passives)
+     - Met. Before the discharge devices were shrunk it was 42.1 us at tt on the extracted core and 47.8 us
+       with worst passives on the schematic (see the design notes).
+   * - Error after trim
+     - 1.0 C
+     - 0.775 C (ff)
+     - Met.
+   * - Supply shift
+     - 0.75 C
+     - 0.412 C (ff, and ff at 1.08 V)
+     - Met.
+   * - Phase margin
+     - 65 degrees
+     - 68.6 degrees (ff)
+     - Met.
+   * - sigma/mean of the period, 200 samples of ``make mc``
+     - 1.6 %
+     - 1.83 % on the extracted core, 90 % interval 1.70 % to 2.01 %; 1.76 % (1.63 % to 1.92 %) on the
+       schematic with the earlier w=5u l=100u discharge devices
+     - Missed. One attempt is recorded: comparator input pairs and loads at twice the area brought the
+       comparator offset from 0.85 mV to 0.59 mV sigma (100-sample DC run at tt), but bent the error after trim
+       to 1.66 C at ff on the schematic, so it was not kept. Two more attempts are still owed.
+
+Stretch rows
+------------
+
+power_low reads 3.066 uW at tt against 3 uW, and error_trim_skin 0.607 C at ff against 0.5 C, both on the
+extracted core. No attempt on either was run in this round. The second stage of each comparator, which carries
+most of the current outside the converter, also sets the comparator delay, whose temperature slope bends the
+error at ff, so both rows wait for a change to the comparator that does not cost the binding rows margin.

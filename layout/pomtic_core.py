@@ -567,24 +567,15 @@ def draw_v2i(d, cell):
             ch.drop(gate, t["gx"], t["g"].top)
         return t
 
-    x = 2.5
-    nmos(0.5, 0.5, x, "vss", "en", "enable_b")
-    x += 2.18
-    nmos(0.5, 0.5, x, "output", "en", "gate")
-    x += 2.18
-    nmos(0.5, 0.5, x, "res", "en", "damping")
-    x += 2.18
-    nmos(0.5, 0.5, x, "vss", "enable_b", "hold")
-    x += 2.18
-    nmos(0.3, 4, x, "vss", "enable_b", "sink")
-    x += 5.68
-    nmos(0.3, 8, x, "vss", "hold", "hold_b")
-    x += 9.68
-    nmos(0.3, 2, x, "replica", "hold_b", "gate")
-    x += 3.68
-    replica_sink = nmos(2.5, 8, x, "vss", "nbias", None)
-    x += 9.68
-    replica_switch = nmos(0.5, 0.5, x, None, "hold_b", "replica")
+    x, placed = 2.5, []
+    for w, l, source, gate, drain in ((0.5, 0.5, "vss", "en", "enable_b"), (0.5, 0.5, "output", "en", "gate"),
+                                      (0.5, 0.5, "res", "en", "damping"), (0.5, 0.5, "vss", "enable_b", "hold"),
+                                      (0.3, 4, "vss", "enable_b", "sink"), (0.3, 8, "vss", "hold", "hold_b"),
+                                      (0.3, 2, "replica", "hold_b", "gate"), (2.5, 8, "vss", "nbias", None),
+                                      (0.5, 0.5, None, "hold_b", "replica")):
+        placed.append(nmos(w, l, x, source, gate, drain))
+        x += l + 1.68
+    replica_sink, replica_switch = placed[-2:]
     box(cell, "Metal1", replica_sink["d"].left, 24.1, replica_switch["s"].right, 24.4)
 
     # self-cascode loads, each pair on a common gate bar

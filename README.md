@@ -72,14 +72,42 @@ watchdog ends any conversion 2^17 - 1 cycles after its start with overflow set.
 |---|---|
 | Blocks, one subcircuit a file | circuits/pomtic_bias.spice, pomtic_vtgen.spice, pomtic_v2i.spice, pomtic_comp.spice, pomtic_latch.spice |
 | Core with R and C as matched units | circuits/pomtic_core.spice |
+| Layout of the core | layout/pomtic_core.py, which writes build/gds/pomtic_core.gds; picture in doc/pomtic_core_layout.png |
+| Rule measurement on the layout | layout/rules.py (LU.b and the wide-metal spacing rules) |
 | Conversion logic | rtl/pomtic_ctrl.sv |
 | Benches | benches/*.sp, with the measurement scripts benches/*.py |
-| Sign-off configuration | signoff/pomtic.toml, signoff/pomtic.limits.toml (locked copy), signoff/pending |
+| Sign-off configurations | signoff/pomtic.toml (the sensor), signoff/pomtic_core.toml (the drawn core), signoff/pomtic.limits.toml (locked copy), signoff/pending, and signoff/crossings.toml for the crossing runs |
 | Design review and notes | doc/design_review.rst, doc/design_notes.rst |
-| Real-number model, layout, datasheet | not built yet (signoff/pending) |
+| Real-number model, datasheet | not built yet (signoff/pending) |
 
 The core's unit arrays (16 series units of R with two dummies, 16 units of C in a ring of 20 dummies) are
 regular; every block file is written by hand.
+
+## Layout
+
+The core is drawn from IHP's KLayout PCells (library SG13_dev) by one script with a fixed placement and explicit
+wires. Each block is a function of the script and a cell of the layout. The resistor row lies along the bottom,
+with the 16 units of R, the six units of the bias resistor between its two halves and a dummy at each end.
+The converter lies above it, and the latch, the two comparators, the threshold generator, the bias source, the
+decoupling capacitors and the timing capacitor lie above the converter. Inside the blocks, wiring uses Metal1
+and Metal2 apart from the capacitor plates. Between blocks, horizontal runs use Metal3 and vertical runs
+Metal4, and the timing node leaves its array on TopMetal2.
+
+| Group | Matching as drawn |
+|---|---|
+| Timing capacitor | 16 units of 12.9 um in a 4 by 4 array inside a ring of 20 dummies, on one bottom plate |
+| R | 16 equal straight units in one row with the bias units and a dummy at each end |
+| Converter copies | pass, replica, charge and feed units side by side at one pitch with a dummy at each end, the charge copy at the centroid of the pass units |
+| Discharge diode and copy | side by side on one gate line |
+| Comparators | input pair and mirror load each split in two and placed ABBA with dummies at the row ends |
+| Threshold generator | N1, N3 and N2 in one row, P1 beside P2 |
+| Bias | xm3 and xm4 common-centroid, the xm1 and xm2 units interleaved |
+
+The ports vdd, vss, en, vref and osc and the nets cap, v1, v2, res, nbias and pbias are labelled on Metal3 in
+the top cell. The drawn core occupies 54,788 um2 (signoff's pomtic_core.area_um2, reported and not bound).
+`signoff run signoff/pomtic_core.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match and a
+simulation of its extracted netlist, and layout/rules.py measures LU.b and the wide-metal spacing rules, which
+the project checks in a script of its own.
 
 ## Ports
 
@@ -104,30 +132,35 @@ regular; every block file is written by hand.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pomtic.toml` (the run that `make test` makes) on the
-schematic netlists with estimated wire loads, at the corners tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and
-capacitors worst) and ff (1.32 V, 70 C, best). No layout is drawn yet, so no figure is extracted, and no figure
-comes from the model. Errors are taken after the two-point trim; the spread is taken before it.
+Every figure below comes from `signoff run signoff/pomtic.toml` (the run that `make test` makes) at the corners
+tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). Every bench
+that includes the core simulates the netlist extracted from its layout, and the standard cells of the benches
+are simulated from the kit's extracted layout. The loop bench opens the loop inside the schematic converter and
+takes the converter's wire loads from the extracted core. No figure comes from the model. Errors are taken
+after the two-point trim, and the spread is taken before it.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.083 C | 0.032 C | 0.640 C | met on the schematic |
-| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.069 C | 0.014 C | 0.583 C | missed at ff on the schematic |
-| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.060 C | 0.210 C | 0.091 C | met on the schematic |
-| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.59 % | | | met on the schematic |
-| power, analog power while converting | at most 7 uW | 3.07 uW | | | met on the schematic |
-| power_low, the same (stretch) | at most 3 uW | 3.07 uW | | | missed on the schematic |
-| startup_supply, first valid edge after the supply ramp | at most 50 us | 39.0 us | 30.6 us | 35.9 us | met on the schematic |
-| startup_enable, first valid edge after en | at most 50 us | 40.4 us | 31.5 us | 37.0 us | met on the schematic |
-| bias_startup, self-biased blocks within 1 % | at most 20 us | 14.0 us | 14.7 us | 11.2 us | met on the schematic |
-| loop_stability, phase margin of the loop | at least 60 degrees | 77.3 | 82.6 | 70.3 | met on the schematic |
-| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.16 | 0.24 | 0.60 | met on the schematic |
+| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.107 C | 0.030 C | 0.775 C | met on the extracted core |
+| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.060 C | 0.023 C | 0.607 C | missed at ff on the extracted core |
+| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.160 C | 0.093 C | 0.412 C | met on the extracted core |
+| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.97 % | | | met on the extracted core |
+| power, analog power while converting | at most 7 uW | 3.07 uW | | | met on the extracted core |
+| power_low, the same (stretch) | at most 3 uW | 3.07 uW | | | missed on the extracted core |
+| startup_supply, first valid edge after the supply ramp | at most 50 us | 21.3 us | 31.0 us | 24.9 us | met on the extracted core |
+| startup_enable, first valid edge after en | at most 50 us | 23.3 us | 32.5 us | 26.5 us | met on the extracted core |
+| bias_startup, self-biased blocks within 1 % | at most 20 us | 14.2 us | 11.8 us | 11.2 us | met on the extracted core |
+| loop_stability, phase margin of the loop | at least 60 degrees | 75.7 | 81.1 | 68.6 | met, with extracted wire loads |
+| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.64 | 0.87 | 0.66 | met on the extracted core |
 | fast and fine resolution and conversion time, model agreement | | | | | not built yet (model) |
 | logic_bench, logic_reset | | | | | not built yet |
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (flow) |
 
-A blank cell is a corner that the row does not take. In the sensor bench at tt a fast conversion lasts 1210 us
-from the start of the conversion with the core off.
+A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
+between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads a spread of 1.83 %, and
+doc/design_review.rst keeps it with the crossing runs and the project's design targets. The row of the core's
+own configuration, period_fast_window, holds the settled period of the extracted core between 4.9 and 29.7 us
+and reads 11.3 to 27.1 us over the corners. A clean-clone run of .ci/run took CI_MINUTES minutes on 8 cores.
 
 ## Use
 
@@ -135,10 +168,12 @@ from the start of the conversion with the core off.
     make test                     # measurement tests, then signoff run on signoff/pomtic.toml, then signoff/pending
 
 `make sweep CORNER=ff` reports the error after the two-point fit at 10 and 60 C over 0 to 70 C, and `make mc`
-runs the period under fixed-seed mismatch at 27 C with 100 samples. `make layout`, `make pex`, `make model` and
-`make logic` are not built yet and fail.
+runs the period under fixed-seed mismatch at 27 C with 200 samples. `make layout` draws the core and runs DRC,
+LVS and layout/rules.py, `make pex` extracts the core and runs the whole sensor with pomtic_ctrl on it,
+`make crossings` runs the crossing table of the design review, and `make picture` redraws
+doc/pomtic_core_layout.png. `make model` and `make logic` are not built yet and fail.
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under
-PDK_ROOT and the signoff command, which judges every row of the specification. The last line of `signoff run`
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells, Python 3 with
+pytest, NumPy and the klayout module, the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the
 verdict is SIGNOFF OPEN.
