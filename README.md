@@ -160,7 +160,8 @@ A blank cell is a corner that the row does not take. A count is a whole number, 
 between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads a spread of 1.83 %, and
 doc/design_review.rst keeps it with the crossing runs and the project's design targets. The row of the core's
 own configuration, period_fast_window, holds the settled period of the extracted core between 4.9 and 29.7 us
-and reads 11.3 to 27.1 us over the corners. A clean-clone run of .ci/run took CI_MINUTES minutes on 8 cores.
+and reads 11.3 to 27.1 us over the corners. A clean-clone run of .ci/run with an empty HOME took 14 minutes
+on 8 cores (62 CPU minutes).
 
 ## Use
 
