@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was kept. Figures
-come from schematic runs of the block benches named in each section.
+Each entry is a failure met while building the design, with its cause and the fix that was kept. Figures come
+from schematic runs of the block benches named in each section, except where a section names the extracted
+core.
 
 Operating point
 ---------------
@@ -168,7 +169,8 @@ With the charge-switch wells at vdd, ich moved 30 mV over the supply range throu
 now sit on ich.
 
 A 10 ns time step left 5 ns of noise on the period in the latch bench, and in the core a 20 ns step read the
-period 0.1 % short. The benches take a 100 ns step with trtol=1, which agrees within 0.01 % with a 5 ns step.
+period 0.1 % short. The benches took a 100 ns step with trtol=1, which agreed within 0.01 % with a 5 ns step at
+tt (see Simulation settings for the 50 ns step that replaced it).
 
 Core
 ----
