@@ -1,14 +1,13 @@
 .subckt pomtic_comp vdd vss nbias pbias inp inn out
 
-* tail, four unit sources
-xtail1 tail pbias vdd vdd sg13_lv_pmos w=1u l=8u
+* tail, three unit sources
+xtail1 tail pbias vdd vdd sg13_lv_pmos w=1u l=8u $ a fourth unit bows the reading at ff and takes 0.24 uW
 xtail2 tail pbias vdd vdd sg13_lv_pmos w=1u l=8u
 xtail3 tail pbias vdd vdd sg13_lv_pmos w=1u l=8u
-xtail4 tail pbias vdd vdd sg13_lv_pmos w=1u l=8u
 
 * input pair
-xinput_plus first inp tail tail sg13_lv_pmos w=10u l=2u $ 20 um2 for 0.7 mV sigma, well on the tail for headroom at ss
-xinput_minus diode inn tail tail sg13_lv_pmos w=10u l=2u
+xinput_plus first inp tail tail sg13_lv_pmos w=20u l=2u $ 40 um2 for 0.5 mV sigma, wide rather than long so the pair stays in weak inversion, well on the tail for headroom at ss
+xinput_minus diode inn tail tail sg13_lv_pmos w=20u l=2u
 
 * mirror
 xload_diode diode diode vss vss sg13_lv_nmos w=6u l=12u $ 72 um2 for 0.6 mV sigma, low vgs keeps the pair saturated at v2

@@ -29,42 +29,42 @@ xresistor_dummy1 vss vss vss rppd w=0.5u l=246u $ dummy at each end of the row
 xresistor_dummy2 vss vss vss rppd w=0.5u l=246u
 
 * timing capacitor, 4 by 4 units of 250 ff in a ring of dummies
-xcapacitor1 cap vss cap_cmim w=12.9u l=12.9u $ 166 um2 at 1.5 ff/um2, 4.0 pf in all for an 18 us period
-xcapacitor2 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor3 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor4 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor5 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor6 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor7 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor8 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor9 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor10 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor11 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor12 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor13 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor14 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor15 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor16 cap vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy1 vss vss cap_cmim w=12.9u l=12.9u $ plates tied to vss
-xcapacitor_dummy2 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy3 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy4 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy5 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy6 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy7 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy8 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy9 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy10 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy11 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy12 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy13 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy14 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy15 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy16 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy17 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy18 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy19 vss vss cap_cmim w=12.9u l=12.9u
-xcapacitor_dummy20 vss vss cap_cmim w=12.9u l=12.9u
+xcapacitor1 cap vss cap_cmim w=12.6u l=12.6u $ 159 um2 at 1.5 ff/um2, 3.8 pf in all, with the comparator gates an 18 us period
+xcapacitor2 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor3 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor4 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor5 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor6 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor7 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor8 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor9 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor10 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor11 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor12 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor13 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor14 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor15 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor16 cap vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy1 vss vss cap_cmim w=12.6u l=12.6u $ plates tied to vss
+xcapacitor_dummy2 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy3 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy4 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy5 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy6 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy7 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy8 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy9 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy10 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy11 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy12 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy13 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy14 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy15 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy16 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy17 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy18 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy19 vss vss cap_cmim w=12.6u l=12.6u
+xcapacitor_dummy20 vss vss cap_cmim w=12.6u l=12.6u
 
 * decoupling
 * the comparator inputs kick v1 and v2 at each edge, and the generator's outputs are high impedance

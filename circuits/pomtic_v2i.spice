@@ -40,7 +40,6 @@ xcharge ich gate vdd vdd sg13_lv_pmos w=0.3u l=48u
 xfeed sink gate vdd vdd sg13_lv_pmos w=0.3u l=48u
 xsink_diode sink sink vss vss sg13_lv_nmos w=3.5u l=70u $ weak inversion, saturated from 0.1 V, and small enough that sink settles within the first ramp
 xdischarge idis sink vss vss sg13_lv_nmos w=3.5u l=70u
-xsink_off sink enable_b vss vss sg13_lv_nmos w=0.3u l=4u
 
 * preset timer
 xtimer hold pbias vdd vdd sg13_lv_pmos w=0.3u l=8u

@@ -145,6 +145,14 @@ DC run at tt, and the first period is then within 0.03 % of the settled one.
 A replica built as one 3u device did not match the 0.3u pass units because of the narrow-width effect. It is
 now built from the same five units.
 
+A pull-down of w=0.3u l=4u held the sink node at vss while the core was off, with its gate at vss while it
+ran. The discharge diode runs in weak inversion at a VGS of only 0.17 V at ff and 70 C, and the pull-down, at a
+W/L close to the diode's, took a share of the diode's current that grew steeply with temperature. In the v2i
+bench at ff, idis over ich fell from 0.980 at 0 and 35 C to 0.967 at 70 C, and the sweep bench read 0.58 C of
+error after trim at ff on the schematic. The pull-down is gone, since the diode itself empties the sink node
+once the feed turns off. idis over ich now runs from 0.981 to 0.988 over 0 to 70 C, the error at ff is 0.29 C
+on the schematic, and the off current at ff and 70 C fell from 23 to 17 nA.
+
 Comparators and latch
 ---------------------
 
@@ -167,6 +175,20 @@ the discharge ramp grew 41 ns at 1.32 V. The switch is now w=0.15u l=0.13u.
 
 With the charge-switch wells at vdd, ich moved 30 mV over the supply range through the body effect. The wells
 now sit on ich.
+
+The two comparator offsets move the turning points of the ramp. A 30-sample run of the period at tt on the
+schematic that measured the swing, both ramp slopes and both delays of each sample put the delays, which carry
+the offsets, at 1.09 % of the 1.59 % spread, the swing at 0.63 %, the charge ramp at 0.54 % and the discharge
+ramp at 0.71 %. Runs with the kit's mismatch switched off (mm_ok=0) in the input pairs or in the mirror loads
+alone showed the two in about equal parts. Pairs and loads at twice the area cut the offset from 0.85 to
+0.59 mV but bent the error after trim at ff to 1.66 C. The input pair alone is now twice as wide (w=20u l=2u),
+which keeps it in weak inversion and moved the error at ff by 0.02 C. Its gates added about 0.2 pF to the
+timing node, so the capacitor units shrank from 12.9 um to 12.6 um to hold T.
+
+Each comparator drew four tail units and three gain-stage units. With three tail units the analog power falls
+by 0.24 uW to 2.82 uW at tt, and on the schematic the error after trim falls from 0.29 to 0.15 C at ff, 0.12 to
+0.08 C at tt and 0.19 to 0.15 C at ss, and the supply shift at ff from 0.14 to 0.09 C. Two gain-stage units
+saved the same power but raised the error at ff from 0.29 to 0.42 C, so the gain stage keeps three.
 
 A 10 ns time step left 5 ns of noise on the period in the latch bench, and in the core a 20 ns step read the
 period 0.1 % short. The benches took a 100 ns step with trtol=1, which agreed within 0.01 % with a 5 ns step at
@@ -240,3 +262,6 @@ spacing (V3.b). The run now starts on the exit itself.
 The resistor row first tied the two end units to vss by their positions in the row. A role list with one more
 unit of R would then have shorted that unit to vss instead of adding it to the string, and LVS, which drops
 shorted dummies, could not have seen the slip. Dummies are now found by their role.
+
+With three tail units the comparator's vdd well ended before its third tie, and the far PMOS source lay more
+than 20 um from any tie (LU.a). The third tie moved inside the shorter well.

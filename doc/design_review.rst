@@ -19,7 +19,7 @@ plan's model, verification and layout sections. Status names what has been run s
      - high
      - A strong-inversion NMOS discharge copy is in triode near V2, and loses up to 30 % of its current at ff
        and 70 C, which costs about 1 C of trim error and a third of the temperature coefficient.
-     - The discharge diode and copy run in weak inversion at w=5u l=100u, and V2 stays above 0.12 V when fast
+     - The discharge diode and copy run in weak inversion at w=3.5u l=70u, and V2 stays above 0.12 V when fast
        and hot.
      - The v2i bench sweeps idis against its drain voltage at ff and 70 C (see the results below), and the
        sweep bench runs at ff. Run.
@@ -171,13 +171,12 @@ named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
 Crossing runs
 -------------
 
-Each crossing ran the shortest bench of every block and the startup, sweep and supply benches of the core once
-with ``make crossings`` (``signoff sim signoff/crossings.toml``), outside CI, on the extracted core with
-the discharge devices at w=3.5u l=70u. The runs used abstol=1e-13 but not yet the node shunt (rshunt), and the
-benches with worst passives, whose sweep stopped on a convergence fault without it, were run again with both
-settings.
-The sweep bench sweeps 0 to 70 C itself, so the sweep and supply figures of sf and fs are the same at 0 and 70 C.
-A blank cell is a bench that did not run.
+Each crossing ran the shortest bench of every block and the startup, sweep and supply benches of the core once,
+with the commands of ``make crossings`` (``signoff sim signoff/crossings.toml``), outside CI, on the kept
+design with input pairs at w=20u, three tail units in each comparator, capacitor units of 12.6 um and no
+pull-down on the sink node. The startup, sweep and supply benches ran on the extracted core, and the block
+benches, V2 and the comparator delays among them, on the block schematics. The sweep bench sweeps 0 to 70 C itself, so the sweep and supply figures of
+sf and fs are the same at 0 and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -192,85 +191,85 @@ A blank cell is a bench that did not run.
      - V2
      - comparator delay, upper and lower
    * - ss, 0 C, 1.32 V
-     - 0.074 C
-     - 0.064 C
-     - 0.093 C
-     - 32.7 us
-     - 35.1 us
+     - 0.072 C
+     - 0.022 C
+     - 0.088 C
+     - 30.9 us
+     - 33.8 us
      - 0.210 V
-     - 246 ns, 184 ns
+     - 358 ns, 256 ns
    * - ff, 70 C, 1.08 V
-     - 0.761 C
-     - 0.614 C
-     - 0.412 C
-     - 23.7 us
-     - 14.1 us
+     - 0.131 C
+     - 0.131 C
+     - 0.483 C
+     - 22.9 us
+     - 13.4 us
      - 0.123 V
-     - 207 ns, 154 ns
+     - 277 ns, 181 ns
    * - sf, 1.2 V, 0 C
-     - 0.092 C
-     - 0.082 C
-     - 0.287 C
-     - 25.0 us
-     - 27.0 us
-     - 0.194 V
-     - 217 ns, 140 ns
-   * - sf, 1.2 V, 70 C
-     - 0.092 C
-     - 0.082 C
-     - 0.287 C
-     - 21.3 us
-     - 23.4 us
-     - 0.169 V
-     - 190 ns, 102 ns
-   * - fs, 1.2 V, 0 C
-     - 0.386 C
-     - 0.273 C
-     - 0.065 C
-     - 20.7 us
-     - 22.6 us
-     - 0.162 V
-     - 264 ns, 222 ns
-   * - fs, 1.2 V, 70 C
-     - 0.386 C
-     - 0.273 C
-     - 0.065 C
-     - 16.8 us
-     - 18.8 us
-     - 0.136 V
-     - 236 ns, 194 ns
-   * - tt, worst passives
-     - 0.064 C
-     - 0.029 C
-     - 0.129 C
-     - 25.4 us
-     - 27.6 us
-     - 0.166 V
-     - 253 ns, 195 ns
-   * - tt, best passives
+     - 0.264 C
      - 0.163 C
-     - 0.107 C
-     - 0.191 C
-     - 17.6 us
+     - 0.364 C
+     - 23.7 us
+     - 25.9 us
+     - 0.194 V
+     - 311 ns, 186 ns
+   * - sf, 1.2 V, 70 C
+     - 0.264 C
+     - 0.163 C
+     - 0.364 C
+     - 20.2 us
+     - 22.2 us
+     - 0.169 V
+     - 265 ns, 111 ns
+   * - fs, 1.2 V, 0 C
+     - 0.096 C
+     - 0.096 C
+     - 0.068 C
      - 19.5 us
+     - 21.6 us
+     - 0.162 V
+     - 377 ns, 304 ns
+   * - fs, 1.2 V, 70 C
+     - 0.096 C
+     - 0.096 C
+     - 0.068 C
+     - 15.8 us
+     - 17.7 us
+     - 0.136 V
+     - 328 ns, 251 ns
+   * - tt, worst passives
+     - 0.117 C
+     - 0.064 C
+     - 0.166 C
+     - 24.0 us
+     - 26.3 us
+     - 0.166 V
+     - 358 ns, 258 ns
+   * - tt, best passives
+     - 0.073 C
+     - 0.034 C
+     - 0.243 C
+     - 16.6 us
+     - 18.5 us
      - 0.170 V
-     - 209 ns, 156 ns
+     - 300 ns, 210 ns
    * - ss, best passives
-     - 0.237 C
-     - 0.209 C
-     - 0.319 C
-     - 21.5 us
-     - 22.6 us
+     - 0.333 C
+     - 0.260 C
+     - 0.293 C
+     - 20.3 us
+     - 21.7 us
      - 0.212 V
-     - 199 ns, 141 ns
+     - 300 ns, 205 ns
    * - ff, worst passives
-     - 0.489 C
-     - 0.417 C
-     - 0.238 C
-     - 33.9 us
-     - 36.2 us
+     - 0.292 C
+     - 0.093 C
+     - 0.303 C
+     - 32.6 us
+     - 34.8 us
      - 0.120 V
-     - 246 ns, 191 ns
+     - 323 ns, 223 ns
 
 No block stopped working and no row of the specification was missed at any crossing, so no crossing became a
 corner of its own. The discharge copy keeps at least 0.885 of its current at 0.10 V of drain at every crossing

@@ -87,7 +87,7 @@ class Drawing:
         self.box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-CAPACITOR_UNIT = 12.9
+CAPACITOR_UNIT = 12.6
 CAPACITOR_PITCH = 15.0
 
 
@@ -567,13 +567,15 @@ def draw_v2i(d, cell):
             ch.drop(gate, t["gx"], t["g"].top)
         return t
 
+    # the empty slot keeps the later devices and their channel drops where they were drawn
     x, placed = 2.5, []
     for w, l, source, gate, drain in ((0.5, 0.5, "vss", "en", "enable_b"), (0.5, 0.5, "output", "en", "gate"),
                                       (0.5, 0.5, "res", "en", "damping"), (0.5, 0.5, "vss", "enable_b", "hold"),
-                                      (0.3, 4, "vss", "enable_b", "sink"), (0.3, 8, "vss", "hold", "hold_b"),
+                                      (None, 4, None, None, None), (0.3, 8, "vss", "hold", "hold_b"),
                                       (0.3, 2, "replica", "hold_b", "gate"), (2.5, 8, "vss", "nbias", None),
                                       (0.5, 0.5, None, "hold_b", "replica")):
-        placed.append(nmos(w, l, x, source, gate, drain))
+        if w:
+            placed.append(nmos(w, l, x, source, gate, drain))
         x += l + 1.68
     replica_sink, replica_switch = placed[-2:]
     box(cell, "Metal1", replica_sink["d"].left, 24.1, replica_switch["s"].right, 24.4)
@@ -848,9 +850,9 @@ def draw_comp(drawing, cell):
     vertical(drawing, cell, out_x, y_load, out_top + 0.105)
     metal2_via(drawing, cell, out_x, out_top)
 
-    # input pair, ABBA in the tail well, dummies gated off to tail
+    # input pair, ABBAABBA in the tail well, dummies gated off to tail
     inputs = []
-    for index, role in enumerate(["dummy", "plus", "minus", "minus", "plus", "dummy"]):
+    for index, role in enumerate(["dummy"] + ["plus", "minus", "minus", "plus"] * 2 + ["dummy"]):
         x = x_input + index * input_pitch
         device = transistor(drawing, cell, "pmos", input_w, input_l, x, y_input, "bottom" if role == "dummy" else "top")
         inputs.append(device)
@@ -887,15 +889,15 @@ def draw_comp(drawing, cell):
 
     # tail and output sources, gates on the pbias line below the row
     sources = []
-    for index in range(7):
+    for index in range(6):
         x = x_source + index * source_pitch
         device = transistor(drawing, cell, "pmos", 1.0, source_l, x, y_source, "bottom")
         sources.append(device)
         strip_to(drawing, cell, device["left"], vdd_y)
         metal2_via(drawing, cell, device["x"], pbias_y)
-        metal2_via(drawing, cell, device["right"].center().x, tail_top if index < 4 else out_top)
+        metal2_via(drawing, cell, device["right"].center().x, tail_top if index < 3 else out_top)
     right_source = sources[-1]["active"].right
-    for x in (10.5, 40.5, 70.5):
+    for x in (10.5, 40.5, 60.5):
         tap(drawing, cell, "ntap1", x, vdd_y)
     drawing.box(cell, "NWell", x_source - 0.31, pbias_y, right_source + 0.31, vdd_y + 0.74)
 
@@ -904,14 +906,14 @@ def draw_comp(drawing, cell):
     left_pad, inner_pad = 0.8, 1.7
     horizontal(drawing, cell, first_low, first_x, gain["x"])
     horizontal(drawing, cell, diode_low, loads[1]["x"], loads[4]["right"].center().x)
-    horizontal(drawing, cell, first_high, first_x, inputs[4]["right"].center().x)
-    horizontal(drawing, cell, diode_high, diode_x, inputs[3]["right"].center().x)
+    horizontal(drawing, cell, first_high, first_x, inputs[8]["right"].center().x)
+    horizontal(drawing, cell, diode_high, diode_x, inputs[7]["right"].center().x)
     horizontal(drawing, cell, tail_high, inputs[0]["left"].center().x, inputs[-1]["right"].center().x)
-    horizontal(drawing, cell, inn_y, inner_pad, inputs[3]["x"])
-    horizontal(drawing, cell, inp_y, left_pad, inputs[4]["x"])
+    horizontal(drawing, cell, inn_y, inner_pad, inputs[7]["x"])
+    horizontal(drawing, cell, inp_y, left_pad, inputs[8]["x"])
     horizontal(drawing, cell, pbias_y, left_pad, sources[-1]["x"])
     horizontal(drawing, cell, tail_top, sources[0]["right"].center().x, tail_tap)
-    horizontal(drawing, cell, out_top, sources[4]["right"].center().x, out_x)
+    horizontal(drawing, cell, out_top, sources[3]["right"].center().x, out_x)
 
     # rails and substrate ties
     right = out_x + 1.8
@@ -1162,10 +1164,10 @@ def draw_core(drawing):
     vss_x, vdd_x, source_x, pbias_x, sense_x, nbias_x, en_x, ich_x, idis_x = 1.0, 1.9, 2.8, 3.7, 4.9, 6.6, 7.5, 8.4, 9.3
     # channel between the converter and the blocks above, and channel under the top row
     en_low_y = 103.0
-    nbias_y, source_y, en_y, v1_y, v2_y, vss_y = 156.4, 157.3, 158.2, 159.1, 160.0, 160.9
+    nbias_y, source_y, en_y, shield_y, v1_y, v2_y, vss_y = 156.4, 157.3, 158.2, 159.1, 160.0, 160.9, 161.8
     vdd_y, pbias_y = 203.0, 204.0
     # right channel, between the comparators' inputs and the capacitor
-    pbias_right_x, v1_right_x, v2_right_x = 160.6, 161.5, 162.4
+    pbias_right_x, v1_right_x, v2_right_x, shield_left_x, shield_right_x = 160.6, 161.5, 162.4, 163.2, 165.0
     cap_across_y = 133.0
 
     # resistor and converter
@@ -1226,6 +1228,8 @@ def draw_core(drawing):
     path(at(threshold["v2"]), (threshold["v2"].x, v2_y), (v2_right_x, v2_y), (v2_right_x, lower["inp"].y),
          at(lower["inp"]))
     path(at(decoupling["v2"]), (decoupling["v2"].x, v2_y), (threshold["v2"].x, v2_y))
+    # v1 and v2 run between two vss lines
+    branch((162.0, shield_y), vss_x)
 
     # timing node, from the capacitor's exit down the right channel and across between the comparators
     cap_x, exit_y = capacitor["cap"].x, capacitor["cap"].y
@@ -1234,6 +1238,13 @@ def draw_core(drawing):
     branch(at(upper["inp"]), cap_x)
     path(at(latch["cap"]), (latch["cap"].x, cap_across_y))
     branch((latch["cap"].x, cap_across_y), cap_x)
+    # vss lines on both sides of the timing node, which passes over the latch and between the comparators
+    for y in (cap_across_y - 1.0, cap_across_y + 1.0):
+        branch((shield_right_x, y), vss_x)
+    for x in (shield_left_x, shield_right_x):
+        drawing.wire(top, "Metal4", x, 126.0, x, exit_y - 1.6, WIRE)
+        for y in (cap_across_y - 1.0, cap_across_y + 1.0):
+            drawing.via(top, x, y, "Metal3", "Metal4")
 
     # port labels
     for net, point in (("vdd", (5.0, converter["vdd"].y)), ("vss", (5.0, converter["vss"].y)),

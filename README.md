@@ -19,7 +19,7 @@ to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
        | generator |--v2--> [ v2 > cap ] -------------------------------+                  en
        +-----------+              ^      R 2 MOhm to vss
                                   |
-                   C 4 pF to vss -- cap, driven by the latch switches
+                 C 3.8 pF to vss -- cap, driven by the latch switches
 ```
 
 ## How it works
@@ -91,15 +91,16 @@ with the 16 units of R, the six units of the bias resistor between its two halve
 The converter lies above it, and the latch, the two comparators, the threshold generator, the bias source, the
 decoupling capacitors and the timing capacitor lie above the converter. Inside the blocks, wiring uses Metal1
 and Metal2 apart from the capacitor plates. Between blocks, horizontal runs use Metal3 and vertical runs
-Metal4, and the timing node leaves its array on TopMetal2.
+Metal4, and the timing node leaves its array on TopMetal2. The timing node passes over the latch and between
+the comparators with a vss line on each side, and V1 and V2 cross the top channel between two vss lines.
 
 | Group | Matching as drawn |
 |---|---|
-| Timing capacitor | 16 units of 12.9 um in a 4 by 4 array inside a ring of 20 dummies, on one bottom plate |
+| Timing capacitor | 16 units of 12.6 um in a 4 by 4 array inside a ring of 20 dummies, on one bottom plate |
 | R | 16 equal straight units in one row with the bias units and a dummy at each end |
 | Converter copies | pass, replica, charge and feed units side by side at one pitch with a dummy at each end, the charge copy at the centroid of the pass units |
 | Discharge diode and copy | side by side on one gate line |
-| Comparators | input pair and mirror load each split in two and placed ABBA with dummies at the row ends |
+| Comparators | input pair split in four and placed ABBAABBA, mirror load split in two and placed ABBA, with dummies at the row ends |
 | Threshold generator | N1, N3 and N2 in one row, P1 beside P2 |
 | Bias | xm3 and xm4 common-centroid, the xm1 and xm2 units interleaved |
 
