@@ -183,7 +183,8 @@ ramp at 0.71 %. Runs with the kit's mismatch switched off (mm_ok=0) in the input
 alone showed the two in about equal parts. Pairs and loads at twice the area cut the offset from 0.85 to
 0.59 mV but bent the error after trim at ff to 1.66 C. The input pair alone is now twice as wide (w=20u l=2u),
 which keeps it in weak inversion and moved the error at ff by 0.02 C. Its gates added about 0.2 pF to the
-timing node, so the capacitor units shrank from 12.9 um to 12.6 um to hold T.
+timing node, so the capacitor units shrank from 12.9 um to 12.6 um to hold T. On the extracted core the wider
+pair raised the supply shift at ff from 0.40 to 0.52 C, which is within the project's 0.75 C target.
 
 Each comparator drew four tail units and three gain-stage units. With three tail units the analog power falls
 by 0.24 uW to 2.82 uW at tt, and on the schematic the error after trim falls from 0.29 to 0.15 C at ff, 0.12 to

@@ -88,8 +88,8 @@ plan's model, verification and layout sections. Status names what has been run s
        ramps misses the discharge copy's loss near V2.
      - Ceff, tu and tl come from one run of the extracted core at 27 C at each corner, ich and idis are fitted
        apart, and 0 and 70 C stay out of the fit.
-     - model.agreement_pct at every corner. Not built yet (the model is pending). On the extracted core at tt
-       the operating_point bench reads 276 ns and 234 ns of delay against 194 ns and 161 ns on the schematic.
+     - model.agreement_pct at every corner. Not built yet (the model is pending). On the extracted core of the
+       kept design at tt the operating_point bench reads 407 ns and 331 ns of delay and a Ceff of 4.22 pF.
    * - DR10
      - high
      - A device probe finds nothing in the extracted netlist, and only labelled nets can be probed under a
@@ -278,9 +278,9 @@ corner of its own. The discharge copy keeps at least 0.885 of its current at 0.1
 Design targets
 --------------
 
-These are the project's margins, not rows of the specification. Figures at the corners come from
-``make test`` (``signoff run signoff/pomtic.toml``) on the extracted core, and at the crossings from the table
-above.
+These are the project's margins, not rows of the specification. Figures at the corners come from a clean-clone
+run of .ci/run (``make test``, which runs ``signoff run signoff/pomtic.toml``) on the extracted core, and at
+the crossings from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -292,33 +292,58 @@ above.
      - Status
    * - Start-up, supply and enable
      - 40 us
-     - 36.2 us (enable, ff with worst passives)
+     - 34.8 us (enable, ff with worst passives)
      - Met. Before the discharge devices were shrunk it was 42.1 us at tt on the extracted core and 47.8 us
        with worst passives on the schematic (see the design notes).
    * - Error after trim
      - 1.0 C
-     - 0.775 C (ff)
-     - Met.
+     - 0.333 C (ss with best passives), 0.145 C at the corners (ff)
+     - Met. It was 0.775 C at ff before the sink pull-down was removed and the comparator tail cut to three
+       units.
    * - Supply shift
      - 0.75 C
-     - 0.412 C (ff, and ff at 1.08 V)
-     - Met.
+     - 0.483 C (ff, and ff at 1.08 V)
+     - Met. The wider input pairs raised it from 0.398 to 0.516 C at ff, and three tail units brought it back
+       to 0.483 C (supply bench at ff on the extracted core of each design).
    * - Phase margin
      - 65 degrees
-     - 68.6 degrees (ff)
+     - 68.8 degrees (ff)
      - Met.
    * - sigma/mean of the period, 200 samples of ``make mc``
      - 1.6 %
-     - 1.83 % on the extracted core, 90 % interval 1.70 % to 2.01 %; 1.76 % (1.63 % to 1.92 %) on the
-       schematic with the earlier w=5u l=100u discharge devices
-     - Missed. One attempt is recorded: comparator input pairs and loads at twice the area brought the
-       comparator offset from 0.85 mV to 0.59 mV sigma (100-sample DC run at tt), but bent the error after trim
-       to 1.66 C at ff on the schematic, so it was not kept. Two more attempts are still owed.
+     - 1.47 % on the extracted core, 90 % interval 1.36 % to 1.61 %
+     - Met on the second of two attempts, with the upper end of the interval 0.01 % above the target.
+       The first attempt, comparator input pairs and loads at twice the area, brought the comparator offset
+       from 0.85 mV to 0.59 mV sigma (100-sample DC run at tt) but bent the error after trim to 1.66 C at ff
+       on the schematic, so it was not kept. The second widened the input pairs alone to w=20u and shrank the
+       capacitor units to 12.6 um, and read 1.49 % (1.38 % to 1.63 %). The figure in this row is the same run
+       on the kept design, after the changes for the stretch rows below. Before both attempts it was 1.83 %
+       (1.70 % to 2.01 %).
+
+The intervals take sigma from a chi-square distribution with 199 degrees of freedom.
 
 Stretch rows
 ------------
 
-power_low reads 3.066 uW at tt against 3 uW, and error_trim_skin 0.607 C at ff against 0.5 C, both on the
-extracted core. No attempt on either was run in this round. The second stage of each comparator, which carries
-most of the current outside the converter, also sets the comparator delay, whose temperature slope bends the
-error at ff, so both rows wait for a change to the comparator that does not cost the binding rows margin.
+Both stretch rows are met on the extracted core: power_low reads 2.82 uW at tt against 3 uW, and
+error_trim_skin 0.145 C at ff against 0.5 C. They read 3.07 uW and 0.607 C before. Each attempt was screened
+on the schematic with the sweep bench at ff and the power bench at tt, and is described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Row
+     - Attempt
+     - Result
+   * - error_trim_skin
+     - No pull-down on the sink node of the converter.
+     - Kept. idis no longer falls against ich at 70 C, and the error at ff fell from 0.58 to 0.29 C on the
+       schematic.
+   * - power_low
+     - Two gain-stage units in each comparator instead of three.
+     - Not kept. 2.82 uW at tt, but the error at ff rose from 0.29 to 0.42 C on the schematic.
+   * - power_low
+     - Three tail units in each comparator instead of four.
+     - Kept. 2.82 uW at tt, and on the schematic the error fell from 0.29 to 0.15 C at ff and fell at tt and
+       ss too. On the extracted core the supply shift at ff fell from 0.516 to 0.483 C.

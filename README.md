@@ -32,7 +32,7 @@ where Ceff is the capacitance of the timing node, M = 5 is the ratio of the curr
 branch, and tu and tl are the delays of the upper and the lower comparator. The ramp runs on past each
 threshold for one delay before it turns, so each half period holds both. The voltage-to-current converter
 forces vref across a 2 MOhm rppd resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2 falls with
-the threshold. T falls by 0.32 %/K at the typical corner.
+the threshold. T falls by 0.33 %/K at the typical corner (sweep bench, extracted core).
 
 The threshold generator is the design's technique. Five ratioed transistors set V1 and V2 from width ratios
 against the bias current. A PMOS source from pbias (P1) feeds the diode N1, whose gate-source voltage is V1. N2,
@@ -142,27 +142,27 @@ after the two-point trim, and the spread is taken before it.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.107 C | 0.030 C | 0.775 C | met on the extracted core |
-| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.060 C | 0.023 C | 0.607 C | missed at ff on the extracted core |
-| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.160 C | 0.093 C | 0.412 C | met on the extracted core |
-| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.97 % | | | met on the extracted core |
-| power, analog power while converting | at most 7 uW | 3.07 uW | | | met on the extracted core |
-| power_low, the same (stretch) | at most 3 uW | 3.07 uW | | | missed on the extracted core |
-| startup_supply, first valid edge after the supply ramp | at most 50 us | 21.3 us | 31.0 us | 24.9 us | met on the extracted core |
-| startup_enable, first valid edge after en | at most 50 us | 23.3 us | 32.5 us | 26.5 us | met on the extracted core |
-| bias_startup, self-biased blocks within 1 % | at most 20 us | 14.2 us | 11.8 us | 11.2 us | met on the extracted core |
-| loop_stability, phase margin of the loop | at least 60 degrees | 75.7 | 81.1 | 68.6 | met, with extracted wire loads |
-| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.64 | 0.87 | 0.66 | met on the extracted core |
+| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.063 C | 0.105 C | 0.145 C | met on the extracted core |
+| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.028 C | 0.037 C | 0.145 C | met on the extracted core |
+| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.205 C | 0.088 C | 0.483 C | met on the extracted core |
+| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.23 % | | | met on the extracted core |
+| power, analog power while converting | at most 7 uW | 2.82 uW | | | met on the extracted core |
+| power_low, the same (stretch) | at most 3 uW | 2.82 uW | | | met on the extracted core |
+| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.3 us | 24.0 us | met on the extracted core |
+| startup_enable, first valid edge after en | at most 50 us | 22.2 us | 31.2 us | 25.7 us | met on the extracted core |
+| bias_startup, self-biased blocks within 1 % | at most 20 us | 12.8 us | 12.0 us | 10.4 us | met on the extracted core |
+| loop_stability, phase margin of the loop | at least 60 degrees | 75.9 | 81.4 | 68.8 | met, with extracted wire loads |
+| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.18 | 0.26 | 0.02 | met on the extracted core |
 | fast and fine resolution and conversion time, model agreement | | | | | not built yet (model) |
 | logic_bench, logic_reset | | | | | not built yet |
 | flow_setup, flow_hold, flow_violations | | | | | not built yet (flow) |
 
 A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
-between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads a spread of 1.83 %, and
+between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads a spread of 1.47 %, and
 doc/design_review.rst keeps it with the crossing runs and the project's design targets. The row of the core's
 own configuration, period_fast_window, holds the settled period of the extracted core between 4.9 and 29.7 us
-and reads 11.3 to 27.1 us over the corners. A clean-clone run of .ci/run with an empty HOME took 14 minutes
-on 8 cores (62 CPU minutes).
+and reads 11.2 to 27.4 us over the corners. The figures come from a clean-clone run of .ci/run with an empty
+HOME, which took 14 minutes on 8 cores (62 CPU minutes).
 
 ## Use
 
