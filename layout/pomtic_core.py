@@ -851,8 +851,9 @@ def draw_comp(drawing, cell):
     metal2_via(drawing, cell, out_x, out_top)
 
     # input pair, ABBAABBA in the tail well, dummies gated off to tail
+    input_roles = ["dummy"] + ["plus", "minus", "minus", "plus"] * 2 + ["dummy"]
     inputs = []
-    for index, role in enumerate(["dummy"] + ["plus", "minus", "minus", "plus"] * 2 + ["dummy"]):
+    for index, role in enumerate(input_roles):
         x = x_input + index * input_pitch
         device = transistor(drawing, cell, "pmos", input_w, input_l, x, y_input, "bottom" if role == "dummy" else "top")
         inputs.append(device)
@@ -871,6 +872,8 @@ def draw_comp(drawing, cell):
             metal2_via(drawing, cell, device["right"].center().x, diode_high)
             metal2_via(drawing, cell, device["x"], inn_y)
     first_x, diode_x = inputs[1]["x"], inputs[2]["x"]
+    last_plus = inputs[max(i for i, role in enumerate(input_roles) if role == "plus")]
+    last_minus = inputs[max(i for i, role in enumerate(input_roles) if role == "minus")]
     vertical(drawing, cell, first_x, first_low, first_high)
     metal2_via(drawing, cell, first_x, first_low)
     metal2_via(drawing, cell, first_x, first_high)
@@ -889,15 +892,17 @@ def draw_comp(drawing, cell):
 
     # tail and output sources, gates on the pbias line below the row
     sources = []
-    for index in range(6):
+    tail_units, gain_units = 3, 3
+    for index in range(tail_units + gain_units):
         x = x_source + index * source_pitch
         device = transistor(drawing, cell, "pmos", 1.0, source_l, x, y_source, "bottom")
         sources.append(device)
         strip_to(drawing, cell, device["left"], vdd_y)
         metal2_via(drawing, cell, device["x"], pbias_y)
-        metal2_via(drawing, cell, device["right"].center().x, tail_top if index < 3 else out_top)
+        metal2_via(drawing, cell, device["right"].center().x, tail_top if index < tail_units else out_top)
     right_source = sources[-1]["active"].right
-    for x in (10.5, 40.5, 60.5):
+    # the last tie follows the row's end, so the far source stays within 20 um of one (LU.a)
+    for x in (10.5, 40.5, right_source - 4.58):
         tap(drawing, cell, "ntap1", x, vdd_y)
     drawing.box(cell, "NWell", x_source - 0.31, pbias_y, right_source + 0.31, vdd_y + 0.74)
 
@@ -906,14 +911,14 @@ def draw_comp(drawing, cell):
     left_pad, inner_pad = 0.8, 1.7
     horizontal(drawing, cell, first_low, first_x, gain["x"])
     horizontal(drawing, cell, diode_low, loads[1]["x"], loads[4]["right"].center().x)
-    horizontal(drawing, cell, first_high, first_x, inputs[8]["right"].center().x)
-    horizontal(drawing, cell, diode_high, diode_x, inputs[7]["right"].center().x)
+    horizontal(drawing, cell, first_high, first_x, last_plus["right"].center().x)
+    horizontal(drawing, cell, diode_high, diode_x, last_minus["right"].center().x)
     horizontal(drawing, cell, tail_high, inputs[0]["left"].center().x, inputs[-1]["right"].center().x)
-    horizontal(drawing, cell, inn_y, inner_pad, inputs[7]["x"])
-    horizontal(drawing, cell, inp_y, left_pad, inputs[8]["x"])
+    horizontal(drawing, cell, inn_y, inner_pad, last_minus["x"])
+    horizontal(drawing, cell, inp_y, left_pad, last_plus["x"])
     horizontal(drawing, cell, pbias_y, left_pad, sources[-1]["x"])
     horizontal(drawing, cell, tail_top, sources[0]["right"].center().x, tail_tap)
-    horizontal(drawing, cell, out_top, sources[3]["right"].center().x, out_x)
+    horizontal(drawing, cell, out_top, sources[tail_units]["right"].center().x, out_x)
 
     # rails and substrate ties
     right = out_x + 1.8
