@@ -265,4 +265,4 @@ unit of R would then have shorted that unit to vss instead of adding it to the s
 shorted dummies, could not have seen the slip. Dummies are now found by their role.
 
 With three tail units the comparator's vdd well ended before its third tie, and the far PMOS source lay more
-than 20 um from any tie (LU.a). The third tie moved inside the shorter well.
+than 20 um from any tie (LU.a). The last tie is now placed from the end of the row, inside the well.
