@@ -264,5 +264,9 @@ The resistor row first tied the two end units to vss by their positions in the r
 unit of R would then have shorted that unit to vss instead of adding it to the string, and LVS, which drops
 shorted dummies, could not have seen the slip. Dummies are now found by their role.
 
+The first vss lines beside the timing node's vertical run were drawn as Metal4 paths, and the wiring helper puts
+a Metal3 to Metal4 via at each end of a path, which left Metal3 landings under 0.144 um2 (M3.d). Those lines
+are now plain Metal4 wires with vias only where the Metal3 shield lines cross them.
+
 With three tail units the comparator's vdd well ended before its third tie, and the far PMOS source lay more
 than 20 um from any tie (LU.a). The last tie is now placed from the end of the row, inside the well.
