@@ -1,0 +1,170 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/model"
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("model_bench_script", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+
+def quadratic_values(temperatures, value, slope, curve):
+    return [value + slope * (temp - 27) + curve * (temp - 27) ** 2 for temp in temperatures]
+
+
+def triangle(v1, v2, rise, fall, upper, lower, vdd=1.2, periods=6, step=2e-9):
+    """A core waveform whose cap ramps turn one delay after crossing each threshold, as the osc edges do."""
+    columns = {"time": [], "v(osc)": [], "v(xcore.cap)": [], "v(xcore.v1)": [], "v(xcore.v2)": []}
+    bottom = v2 - fall * lower
+    top = v1 + rise * upper
+    charge, discharge = (top - bottom) / rise, (top - bottom) / fall
+    period = charge + discharge
+    time = 0.0
+    while time < periods * period:
+        phase = time % period
+        if phase < charge:
+            cap, osc = bottom + rise * phase, 0.0
+        else:
+            cap, osc = top - fall * (phase - charge), vdd
+        columns["time"].append(time)
+        columns["v(osc)"].append(osc)
+        columns["v(xcore.cap)"].append(cap)
+        columns["v(xcore.v1)"].append(v1)
+        columns["v(xcore.v2)"].append(v2)
+        time += step
+    return columns, period
+
+
+def test_quadratic_recovers_known_curve():
+    temperatures = [0, 27, 70]
+    value, slope, curve = fit.quadratic(temperatures, quadratic_values(temperatures, 0.2677, -6.9e-4, -3.4e-7))
+    assert value == pytest.approx(0.2677, rel=1e-9)
+    assert slope == pytest.approx(-6.9e-4, rel=1e-6)
+    assert curve == pytest.approx(-3.4e-7, rel=1e-5)
+
+
+def test_quadratic_least_squares_over_more_points():
+    temperatures = [0, 10, 27, 45, 70]
+    value, slope, curve = fit.quadratic(temperatures, quadratic_values(temperatures, 0.1676, -3.6e-4, 2e-7))
+    assert (value, slope, curve) == pytest.approx((0.1676, -3.6e-4, 2e-7), rel=1e-5)
+
+
+def test_relative_line_recovers_known_slope():
+    temperatures = [0, 27, 70]
+    values = [49.95e-9 * (1 - 1.8e-4 * (temp - 27)) for temp in temperatures]
+    value, relative = fit.relative_line(temperatures, values)
+    assert value == pytest.approx(49.95e-9, rel=1e-9)
+    assert relative == pytest.approx(-1.8e-4, rel=1e-6)
+
+
+def test_fit_needs_distinct_temperatures():
+    with pytest.raises(fit.FitError):
+        fit.quadratic([27, 27, 70], [0.1, 0.1, 0.2])
+
+
+def test_core_timing_of_known_triangle():
+    columns, period = triangle(0.2677, 0.1676, rise=11800.0, fall=11700.0, upper=400e-9, lower=300e-9)
+    timing = fit.core_timing(columns, 1.2)
+    assert timing["period"] == pytest.approx(period, rel=1e-4)
+    assert timing["slope"] == pytest.approx(11800.0, rel=1e-3)
+    assert timing["upper_delay"] == pytest.approx(400e-9, abs=5e-9)
+    assert timing["lower_delay"] == pytest.approx(300e-9, abs=5e-9)
+    assert timing["v1"] == pytest.approx(0.2677)
+
+
+def test_core_timing_keeps_delays_apart():
+    columns, _ = triangle(0.2677, 0.1676, rise=11800.0, fall=11800.0, upper=250e-9, lower=450e-9)
+    timing = fit.core_timing(columns, 1.2)
+    assert timing["upper_delay"] == pytest.approx(250e-9, abs=5e-9)
+    assert timing["lower_delay"] == pytest.approx(450e-9, abs=5e-9)
+
+
+def test_core_timing_needs_enough_periods():
+    columns, _ = triangle(0.2677, 0.1676, rise=11800.0, fall=11800.0, upper=400e-9, lower=300e-9, periods=3)
+    with pytest.raises(fit.FitError):
+        fit.core_timing(columns, 1.2)
+
+
+def test_core_timing_needs_cap():
+    columns, _ = triangle(0.2677, 0.1676, rise=11800.0, fall=11800.0, upper=400e-9, lower=300e-9)
+    del columns["v(xcore.cap)"]
+    with pytest.raises(fit.FitError):
+        fit.core_timing(columns, 1.2)
+
+
+def test_effective_delays_keep_their_ratio_and_close_the_period():
+    upper, lower = fit.effective_delays(400e-9, 300e-9, 18.6e-6, 17.0e-6)
+    assert upper / lower == pytest.approx(4 / 3)
+    assert 17.0e-6 + 2 * (upper + lower) == pytest.approx(18.6e-6)
+
+
+def test_effective_delays_refuse_a_period_shorter_than_the_ramps():
+    with pytest.raises(fit.FitError):
+        fit.effective_delays(400e-9, 300e-9, 16.0e-6, 17.0e-6)
+
+
+def test_worst_lsb_takes_the_flattest_step_in_either_order():
+    steep, flat = 60e-9, 20e-9
+    rising = [(0.0, 20e-6), (0.1, 20e-6 - steep * 0.1), (0.2, 20e-6 - steep * 0.1 - flat * 0.1)]
+    falling = [(0.0, 20e-6), (0.1, 20e-6 - flat * 0.1), (0.2, 20e-6 - flat * 0.1 - steep * 0.1)]
+    for table in (rising, falling):
+        assert fit.worst_lsb(table, 64, 1e6) == pytest.approx(1 / (64 * 1e6 * flat), rel=1e-6)
+
+
+def test_conversion_bound_known_answer():
+    table = [(0.0, 20e-6), (70.0, 15e-6)]
+    assert fit.conversion_bound(table, 64, 1e6) == pytest.approx(67e-6 + 65 * 20e-6)
+
+
+def test_agreement_takes_the_larger_end_in_either_order():
+    core = {0.0: 20e-6, 70.0: 16e-6}
+    assert fit.agreement({0.0: 20.2e-6, 70.0: 16.08e-6}, core) == pytest.approx(1.0)
+    assert fit.agreement({0.0: 20.1e-6, 70.0: 15.68e-6}, core) == pytest.approx(2.0)
+
+
+def test_agreement_needs_the_same_temperatures():
+    with pytest.raises(fit.FitError):
+        fit.agreement({0.0: 20e-6}, {0.0: 20e-6, 70.0: 16e-6})
+
+
+def test_read_figures_known_transcript():
+    figures = fit.read_figures((CASES / "thresholds.log").read_text(), ["v1", "v2", "supply_na"])
+    assert figures == {"v1": 0.2676985, "v2": 0.1676210, "supply_na": 355.26}
+
+
+@pytest.mark.parametrize("name", ["thresholds_missing.log", "thresholds_garbled.log"])
+def test_read_figures_refuses_missing_or_garbled(name):
+    with pytest.raises(fit.FitError):
+        fit.read_figures((CASES / name).read_text(), ["v1", "v2", "supply_na"])
+
+
+@pytest.mark.parametrize("name", ["table_short_row.txt", "table_garbled.txt", "table_backwards.txt", "absent.txt"])
+def test_read_table_refuses_bad_waveforms(name):
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / name)
+
+
+def test_read_period_table_and_conversions():
+    text = (CASES / "model_bench.log").read_text()
+    assert fit.read_period_table(text)[1] == (0.1, 1.999e-05)
+    conversions = bench.read_conversions(text)
+    assert ("fine", 70.0, 32700, 32699.9, 32780.5) in conversions
+    assert len(conversions) == 6
+
+
+def test_read_period_table_refuses_garbled():
+    with pytest.raises(fit.FitError):
+        fit.read_period_table((CASES / "model_bench_period_garbled.log").read_text())
+
+
+@pytest.mark.parametrize("name", ["model_bench_missing.log", "model_bench_garbled.log"])
+def test_read_conversions_refuses_missing_or_garbled(name):
+    with pytest.raises(fit.FitError):
+        bench.read_conversions((CASES / name).read_text())
