@@ -1,0 +1,35 @@
+export DESIGN_NAME = pomtic_ctrl
+export PLATFORM = ihp-sg13g2
+
+POMTIC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+POMTIC_ROOT := $(abspath $(POMTIC_FLOW)/../..)
+
+export VERILOG_FILES = $(POMTIC_ROOT)/rtl/pomtic_ctrl.sv
+export SDC_FILE = $(POMTIC_FLOW)/constraint.sdc
+# SDC_FILE is unset when POST_CTS_TCL runs
+export POMTIC_SDC = $(POMTIC_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan on the track grid, 34 rows of 270 sites
+export DIE_AREA = 0 0 168.0 166.32
+export CORE_AREA = 19.2 18.9 148.8 147.42
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(POMTIC_FLOW)/tracks.tcl
+
+# the port budgets follow the tree, so timing is repaired after it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(POMTIC_FLOW)/post_cts.tcl
+# fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+# at 100 the root buffer drove 16 leaf buffers
+export CTS_BUF_DISTANCE = 50
+
+export FASTROUTE_TCL = $(POMTIC_FLOW)/fastroute.tcl
+# fillers without decap cells, since the flow places them after detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -1,0 +1,2 @@
+set_propagated_clock [get_clocks {clk_ref}]
+set_timing_derate -late 1.0500
