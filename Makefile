@@ -68,6 +68,10 @@ test: all
 	cat build/logs/pomtic.log build/logs/pomtic_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-model logic:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# fitted parameters and figures at one corner
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@cat build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
+logic:
+	signoff sim $(CONFIG) logic reset flow --corner tt --out build/logic

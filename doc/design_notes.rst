@@ -270,3 +270,10 @@ are now plain Metal4 wires with vias only where the Metal3 shield lines cross th
 
 With three tail units the comparator's vdd well ended before its third tie, and the far PMOS source lay more
 than 20 um from any tie (LU.a). The last tie is now placed from the end of the row, inside the well.
+
+The first model took tu and tl as the time from cap crossing the core's own threshold to the osc edge. Its period
+read 1.2 % short of the extracted core at tt and 27 C (18.41 against 18.64 us), and 1.6 % short at 70 C. The
+ramp turns some 100 ns after each osc edge while the switches steer, and the core's discharge ramp runs 0.75 %
+slower than the converter's copy current over Ceff. The model bench now grows both delays in their own ratio
+until the equation gives the core's period at 27 C, and the comparator bench's temperature slope applies to
+the part measured to the osc edge alone. No run at 0 or 70 C enters the fit.
