@@ -43,23 +43,25 @@ plan's model, verification and layout sections. Status names what has been run s
      - A model that takes C from the netlist misses the comparator gates, switches and wiring on the timing
        node and reads the period 3 to 7 % short.
      - Ceff is to be fitted at each corner from the slope of the timing-node ramp with the whole core attached.
-     - model.agreement_pct at every corner. Not built yet (the model is pending).
+     - model.agreement_pct at every corner. Run: 0.19, 0.22 and 0.63 % at tt, ss and ff against 1.5 %. The
+       fault discharge_copy_doubled (the converter's discharge copy twice as wide as its diode) moves it past
+       the limit.
    * - DR5
      - medium
      - The fast-setting window ignored the 64-cycle wait, the wait for the first edge, the synchroniser and the
        parasitics in T.
      - T is held between the window's bounds with td and the gate load included, and conversion time is taken
        from run rising with the core off.
-     - model.fast_ms at ss and model.fast_lsb_c at ff. Not built yet (the model is pending); the sensor bench
-       prints conversion_us at each corner meanwhile.
+     - model.fast_ms at ss and model.fast_lsb_c at ff. Run: 1.846 ms at ss and 0.319 C at ff.
    * - DR6
      - medium
      - An oscillator that never toggles leaves the logic counting forever, with no valid pulse and no way for
        run to turn the core off.
      - pomtic_ctrl ends any conversion 2^17 - 1 cycles after its start with overflow and valid, and run low
        abandons a conversion that has not started counting.
-     - Logic bench cases with osc held low, held high and stopped. Built in the logic, the bench is not built
-       yet (pending).
+     - Logic bench cases with osc held low, held high and stopped mid-conversion in both settings, with run
+       lowered during each. The bench checks that valid comes exactly 2^17 cycles after the start, one edge
+       after the timer reaches 2^17 - 1. Run, with no failure.
    * - DR7
      - medium
      - A valid edge within 1 % allows 5.5 C, a count checked against its own run's edges checks only the
@@ -81,23 +83,26 @@ plan's model, verification and layout sections. Status names what has been run s
        and the sweep and model benches reading the netlist extracted from that same layout.
      - signoff/pomtic_core.toml holds drc, lvs, pex and the row period_fast_window, and its fault (the end
        dummy of the resistor row wired into R) fails lvs. Every bench of signoff/pomtic.toml that includes the
-       core simulates the netlist extracted from build/gds/pomtic_core.gds. Run. The model is pending.
+       core simulates the netlist extracted from build/gds/pomtic_core.gds, the model bench too. Run.
    * - DR9
      - high
      - The model's delays, fitted on the comparator bench, differ from the core's, and one current for both
        ramps misses the discharge copy's loss near V2.
      - Ceff, tu and tl come from one run of the extracted core at 27 C at each corner, ich and idis are fitted
        apart, and 0 and 70 C stay out of the fit.
-     - model.agreement_pct at every corner. Not built yet (the model is pending). On the extracted core of the
-       kept design at tt the operating_point bench reads 407 ns and 331 ns of delay and a Ceff of 4.22 pF.
+     - model.agreement_pct at every corner, at 0 and 70 C. Run (see DR4). Delays taken to the osc edge left the
+       model 1.2 % short at 27 C, so the bench grows both in their ratio to the core's period at 27 C, as the
+       design notes record.
    * - DR10
      - high
      - A device probe finds nothing in the extracted netlist, and only labelled nets can be probed under a
        layout fault.
      - cap, v1, v2, res, nbias and pbias are labelled in the top cell, and Ceff comes from the converter's
        charge current over the slope of v(xcore.cap).
-     - The labels are drawn and LVS matches with them. The operating_point bench takes the charge current from
-       a converter replica in the deck and runs on the extracted core. The model part is pending.
+     - The labels are drawn and LVS matches with them. The model bench takes Ceff as the converter's fitted
+       charge current over the slope of v(xcore.cap) on the extracted core, and V1 and V2 from one transient a
+       temperature with a check of the generator's supply current. Run. The model bench was not run under the
+       layout fault.
    * - DR11
      - high
      - LVS refuses ideal elements, and wire loads inside pomtic_v2i would leave the loop bench on bare nets once
@@ -111,7 +116,8 @@ plan's model, verification and layout sections. Status names what has been run s
        model's first edge moves the measured conversion time.
      - Resolution from the model's T at 0.1 C steps, and conversion time as the larger of the Icarus run and
        64 cycles + (2^k + 1) T_max + 3 cycles.
-     - model.fast_lsb_c, fast_ms, fine_lsb_c and fine_ms. Not built yet (the model is pending).
+     - model.fast_lsb_c, fast_ms, fine_lsb_c and fine_ms at every corner. Run, all met. The Icarus counts lie
+       within 0.90 count of 2^k T fref.
    * - DR13
      - medium
      - A clean-clone CI took 15 minutes on 8 cores with the sensor bench at ff on the critical path, and the

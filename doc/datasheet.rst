@@ -1,0 +1,397 @@
+Pomtic datasheet
+================
+
+Pomtic is an on-die temperature sensor for IHP SG13G2. A relaxation oscillator charges and discharges a timing
+capacitor between two thresholds, V1 and V2, that are fixed fractions of the NMOS threshold voltage. The charge
+current is the 0.5 V reference forced across an rppd resistor, so it hardly follows temperature, while V1 - V2
+falls with the threshold, and the period falls with it. The conversion logic pomtic_ctrl counts 1 MHz
+reference cycles over 64 periods (fast setting, for die protection) or 2048 periods (fine setting, for skin
+temperature), and a two-point trim at 10 and 60 C maps the count to temperature.
+
+::
+
+            en                        vref
+             |                          |
+        +----v----+   pbias, nbias  +---v--------+   ich, idis   +-----------+        +-------------+
+        |  bias   |---------------->| voltage to |-------------->|   latch   |--osc-->| pomtic_ctrl |--> count
+        +----+----+                 |  current   |               | switches  |        +------+------+
+             | pbias                +-----+------+               +--^-----^--+               |
+        +----v------+                     | res               above |     | below            | core_en
+        | threshold |--v1--> [ cap > v1 ] -------------------------+     |                  v
+        | generator |--v2--> [ v2 > cap ] -------------------------------+                  en
+        +-----------+              ^      R 2 MOhm to vss
+                                   |
+                  C 3.8 pF to vss -- cap, driven by the latch switches
+
+The period is
+
+::
+
+    T = Ceff (V1 - V2) (1 / ich + 1 / idis) + 2 (tu + tl)
+
+where Ceff is the capacitance of the timing node, ich and idis are the charge and discharge currents, and tu and
+tl are the delays of the upper and the lower comparator. The ramp runs on past each threshold for one delay
+before it turns, so each half period holds both delays. The real-number model model/pomtic_core_model.sv
+computes exactly this equation, with V1 and V2 quadratic in temperature and the currents and delays linear.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of pomtic_core
+     - Direction
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - analog supply
+   * - vref
+     - input
+     - 0.5 V
+     - reference from the SoC, drives only the OTA gate
+   * - en
+     - input
+     - CMOS
+     - core enable, from pomtic_ctrl
+   * - osc
+     - output
+     - CMOS
+     - rises when cap reaches V1, falls when it reaches V2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of pomtic_ctrl
+     - Direction
+     - Width
+     - Description
+   * - clk_ref
+     - input
+     - 1
+     - 1 MHz reference clock
+   * - rst_n
+     - input
+     - 1
+     - reset, asserted low asynchronously and released on clk_ref
+   * - run
+     - input
+     - 1
+     - conversions repeat while high. When it falls, a counting conversion completes, one that has not started
+       counting is abandoned, and the core is turned off. Synchronous to clk_ref
+   * - fine
+     - input
+     - 1
+     - 0 for the fast setting, 1 for the fine setting, sampled at each conversion start. Synchronous to clk_ref
+   * - osc
+     - input
+     - 1
+     - core output, asynchronous, passes a two-flip-flop synchroniser
+   * - core_en
+     - output
+     - 1
+     - drives en
+   * - count
+     - output
+     - 17
+     - reference cycles over the last conversion, held until the next one completes
+   * - valid
+     - output
+     - 1
+     - high for one clk_ref cycle when count is updated
+   * - overflow
+     - output
+     - 1
+     - the last conversion timed out, and count reads 131071
+
+A conversion raises core_en, waits 64 reference cycles when the core was off, and counts reference cycles from
+one synchronised rising edge of osc to the 2^k-th edge after it. Both ends pass the same synchroniser, so the
+count is 2^k T fref within one count. The watchdog's timer reaches 2^17 - 1 cycles after a conversion starts,
+and the next clk_ref edge ends the conversion with overflow and valid, 131.072 ms after the start.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference voltage
+     - 0.5 V, through 10 kOhm in the benches
+   * - Reference clock
+     - 1 MHz
+   * - Corners of sign-off
+     - tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best)
+
+Every error below is taken after the two-point trim at 10 and 60 C, and the spread is taken before it.
+
+Results
+-------
+
+The figures come from ``signoff run signoff/pomtic.toml`` in a clean-clone run of .ci/run (see the README). Every
+bench that includes the core simulates the netlist extracted from its layout (capacitance only). The model rows
+come from the real-number model fitted at each corner by the model bench and run with pomtic_ctrl in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Reading error after trim, 0 to 70 C
+     - 2 C
+     - 0.063 C
+     - 0.105 C
+     - 0.145 C
+     - sweep bench, extracted core
+   * - Reading error after trim, 30 to 45 C (stretch)
+     - 0.5 C
+     - 0.028 C
+     - 0.037 C
+     - 0.145 C
+     - sweep bench, extracted core
+   * - Reading shift over 1.08 to 1.32 V at 27 C
+     - 1.5 C
+     - 0.205 C
+     - 0.088 C
+     - 0.483 C
+     - supply bench, extracted core
+   * - Period spread, sigma over mean at 27 C, 30 samples
+     - 2 %
+     - 1.23 %
+     -
+     -
+     - period bench, extracted core
+   * - Analog power while converting
+     - 7 uW, stretch 3 uW
+     - 2.82 uW
+     -
+     -
+     - power bench, extracted core
+   * - First valid edge after a 1 us supply ramp
+     - 50 us
+     - 20.2 us
+     - 29.3 us
+     - 24.0 us
+     - startup bench, extracted core
+   * - First valid edge after en
+     - 50 us
+     - 22.2 us
+     - 31.2 us
+     - 25.7 us
+     - startup bench, extracted core
+   * - Settling of bias, V1, V2 and I in R within 1 %
+     - 20 us
+     - 12.8 us
+     - 12.0 us
+     - 10.4 us
+     - bias_start bench, extracted core
+   * - Phase margin of the converter loop
+     - 60 degrees
+     - 75.9
+     - 81.4
+     - 68.8
+     - loop bench, schematic converter with the extracted wire loads
+   * - Count against 64 settled periods, whole sensor with pomtic_ctrl
+     - 1 count
+     - 0.18
+     - 0.26
+     - 0.02
+     - sensor bench, extracted core with the RTL in d_cosim
+   * - Fast setting, temperature step of one count
+     - 1 C
+     - 0.258 C
+     - 0.217 C
+     - 0.319 C
+     - model bench, model
+   * - Fast setting, conversion time from the core off
+     - 2 ms
+     - 1.385 ms
+     - 1.846 ms
+     - 1.014 ms
+     - model bench, model
+   * - Fine setting, temperature step of one count
+     - 0.05 C
+     - 0.0081 C
+     - 0.0068 C
+     - 0.0100 C
+     - model bench, model
+   * - Fine setting, conversion time from the core off
+     - 200 ms
+     - 41.6 ms
+     - 56.2 ms
+     - 29.9 ms
+     - model bench, model
+   * - Model period against the extracted core at 0 and 70 C
+     - 1.5 %
+     - 0.19 %
+     - 0.22 %
+     - 0.63 %
+     - model bench, model and extracted core
+   * - Logic bench failures
+     - 0
+     - 0
+     -
+     -
+     - logic bench, RTL with the model
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - reset bench, RTL
+   * - Routed pomtic_ctrl, worst setup and hold slack with a 5 % derate
+     - 0 ns
+     - 797.6 ns and 0.106 ns
+     -
+     -
+     - flow bench, OpenROAD at its slow and fast corners
+   * - Routed pomtic_ctrl, routing DRC, antenna and unrouted nets
+     - 0
+     - 0
+     -
+     -
+     - flow bench, OpenROAD
+
+A blank cell is a corner that the row does not take. The 200-sample run of ``make mc`` on the extracted core
+reads a spread of 1.47 %. The settled period of the extracted core lies between 11.2 and 27.4 us over the
+corners and 0 to 70 C, and T falls by 0.33 %/K at tt.
+
+Model
+-----
+
+The model bench fits the model at each corner's process and supply. V1 and V2 come from the threshold
+generator on its bias, one transient at each of 0, 27 and 70 C. ich and idis come from the converter with R as
+its drawn units, each copy held at V1 and then at V2. One run of the extracted core at 27 C gives Ceff, as the
+fitted ich over the slope of the rising ramp of cap, and the delays from cap crossing the core's own V1 or V2 to
+the osc edge. The ramp turns some 100 ns after each osc edge while the switches steer, so both delays are grown
+in their own ratio until the equation gives that run's period. The comparators, run at the core's thresholds and
+ramp rates, give only the temperature slopes of the delays. No run of the core at 0 or 70 C enters the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted at 27 C
+     - tt
+     - ss
+     - ff
+   * - V1, V2
+     - 0.2677, 0.1676 V
+     - 0.3143, 0.1982 V
+     - 0.2249, 0.1404 V
+   * - ich, idis
+     - 49.95, 49.92 nA
+     - 45.43, 45.70 nA
+     - 55.48, 54.97 nA
+   * - Ceff
+     - 4.22 pF
+     - 4.60 pF
+     - 3.86 pF
+   * - tu, tl
+     - 470, 383 ns
+     - 530, 456 ns
+     - 393, 306 ns
+   * - Period of the extracted core at 0 and 70 C
+     - 20.289, 16.007 us
+     - 27.418, 22.228 us
+     - 14.527, 11.173 us
+   * - Period of the model at 0 and 70 C
+     - 20.282, 15.976 us
+     - 27.374, 22.179 us
+     - 14.566, 11.102 us
+
+The model's counts in Icarus lie within 0.90 count of 2^k T fref at 0, 35 and 70 C in both settings.
+``make model CORNER=tt`` prints these parameters beside the figures.
+
+Reading noise
+-------------
+
+The reading noise is an estimate from ngspice's small-signal noise analysis (.noise) on the schematic blocks,
+because ngspice has no periodic noise analysis and its devices make no noise in a transient. rppd, the MOS
+devices and the series resistance of cap_cmim were each checked to make noise in .noise before the estimate
+leaned on them. The threshold generator on its bias, loaded as in the core, and each comparator at its trip
+point give the noise at each threshold crossing, weighted by the comparator's own response, whose -3 dB point
+lies near 300 kHz at tt. Noise above 1 kHz is taken as white and independent from period to period. The timing
+capacitor is never reset, so crossing errors add up as a random walk, and the white part of the relative count
+error falls as the square root of the number of periods counted. Flicker noise from 10 Hz to 1 kHz moves every
+period of a conversion alike and is carried without averaging, which makes the fine-setting figure an upper
+estimate. The noise of the charge current and of the latch is not included. The figures come from
+``signoff sim signoff/pomtic.toml noise`` at each corner, on the extracted core for the period and the slopes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - White period jitter, rms
+     - 25.5 ns
+     - 29.8 ns
+     - 22.2 ns
+   * - Flicker period error, rms
+     - 3.25 ns
+     - 3.84 ns
+     - 2.79 ns
+   * - Reading noise, fast setting, rms
+     - 0.075 C
+     - 0.072 C
+     - 0.083 C
+   * - Reading noise, fine setting, rms
+     - 0.054 C
+     - 0.052 C
+     - 0.060 C
+
+In the fast setting the noise lies well inside one count. In the fine setting it is several counts, and flicker
+noise dominates it.
+
+Logic
+-----
+
+pomtic_ctrl was placed and routed with OpenROAD-flow-scripts on the ihp-sg13g2 platform with sg13g2_stdcell by
+the flow bench. The routed block holds 516 standard cells, 76 of them flip-flops, with 8,237 um2 of cell area in
+a core of 16,656 um2 (49 % utilisation) on a die of 168 by 166.32 um. The slow corner is the library's 1.08 V
+and 125 C, the fast corner its 1.32 V and -40 C.
+
+Curves
+------
+
+The curves are drawn by doc/plot.py from the run folders of the clean-clone run and of the 200-sample run.
+
+.. figure:: period.png
+
+   Settled period of the extracted core against temperature at tt, ss and ff (sweep bench).
+
+.. figure:: error.png
+
+   Reading error after the two-point trim at 10 and 60 C against temperature (sweep bench, extracted core).
+
+.. figure:: histogram.png
+
+   Period at tt and 27 C under mismatch, 200 samples of ``make mc`` on the extracted core.
+
+.. figure:: startup.png
+
+   osc after en rises at tt, ss and ff (startup bench, extracted core).
+
+Layout
+------
+
+.. figure:: pomtic_core_layout.png
+
+   The drawn core, from layout/pomtic_core.py.
+
+The drawn core occupies 54,788 um2 (signoff's pomtic_core.area_um2). The area is reported and not bound. The
+core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS in
+``signoff run signoff/pomtic_core.toml``.

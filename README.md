@@ -64,7 +64,8 @@ from 0 V to V1.
 
 pomtic_ctrl raises core_en, waits 64 reference cycles when the core was off, synchronises osc through two
 flip-flops and counts reference cycles from one synchronised rising edge to the 2^k-th edge after it. A
-watchdog ends any conversion 2^17 - 1 cycles after its start with overflow set.
+watchdog timer reaches 2^17 - 1 cycles after a conversion starts, and the next clk_ref edge ends the conversion
+with overflow set and valid pulsed.
 
 ## Views
 
@@ -78,7 +79,9 @@ watchdog ends any conversion 2^17 - 1 cycles after its start with overflow set.
 | Benches | benches/*.sp, with the measurement scripts benches/*.py |
 | Sign-off configurations | signoff/pomtic.toml (the sensor), signoff/pomtic_core.toml (the drawn core), signoff/pomtic.limits.toml (locked copy), signoff/pending, and signoff/crossings.toml for the crossing runs |
 | Design review and notes | doc/design_review.rst, doc/design_notes.rst |
-| Real-number model, datasheet | not built yet (signoff/pending) |
+| Real-number model and its fit | model/pomtic_core_model.sv, model/fit.py, with the model bench benches/model.py |
+| Logic bench, reset test, flow | benches/logic_bench.sv, benches/reset_bench.sv, flow/pomtic_ctrl/ with benches/logic.py, reset.py and flow.py |
+| Datasheet | doc/datasheet.rst, with its curves drawn by doc/plot.py |
 
 The core's unit arrays (16 series units of R with two dummies, 16 units of C in a ring of 20 dummies) are
 regular; every block file is written by hand.
@@ -137,8 +140,9 @@ Every figure below comes from `signoff run signoff/pomtic.toml` (the run that `m
 tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). Every bench
 that includes the core simulates the netlist extracted from its layout, and the standard cells of the benches
 are simulated from the kit's extracted layout. The loop bench opens the loop inside the schematic converter and
-takes the converter's wire loads from the extracted core. No figure comes from the model. Errors are taken
-after the two-point trim, and the spread is taken before it.
+takes the converter's wire loads from the extracted core. The model rows come from the real-number model that
+the model bench fits at each corner. Errors are taken after the two-point trim, and the spread is taken before
+it. doc/datasheet.rst gives the same figures with the model's parameters, the reading noise and the curves.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -153,9 +157,15 @@ after the two-point trim, and the spread is taken before it.
 | bias_startup, self-biased blocks within 1 % | at most 20 us | 12.8 us | 12.0 us | 10.4 us | met on the extracted core |
 | loop_stability, phase margin of the loop | at least 60 degrees | 75.9 | 81.4 | 68.8 | met, with extracted wire loads |
 | conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.18 | 0.26 | 0.02 | met on the extracted core |
-| fast and fine resolution and conversion time, model agreement | | | | | not built yet (model) |
-| logic_bench, logic_reset | | | | | not built yet |
-| flow_setup, flow_hold, flow_violations | | | | | not built yet (flow) |
+| fast_resolution, temperature step of one count, fast setting | at most 1 C | 0.258 C | 0.217 C | 0.319 C | met on the model |
+| fast_conversion, conversion time from the core off | at most 2 ms | 1.385 ms | 1.846 ms | 1.014 ms | met on the model |
+| fine_resolution, the same in the fine setting | at most 0.05 C | 0.0081 C | 0.0068 C | 0.0100 C | met on the model |
+| fine_conversion, the same in the fine setting | at most 200 ms | 41.6 ms | 56.2 ms | 29.9 ms | met on the model |
+| model_agreement, model period against the extracted core at 0 and 70 C | at most 1.5 % | 0.19 % | 0.22 % | 0.63 % | met |
+| logic_bench, failures of the self-checking bench | 0 | 0 | | | met on the RTL with the model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met on the RTL |
+| flow_setup and flow_hold, routed pomtic_ctrl with a 5 % derate | at least 0 ns | 797.6 ns, 0.106 ns | | | met at the flow's slow and fast corners |
+| flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
 
 A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
 between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads a spread of 1.47 %, and
@@ -175,9 +185,14 @@ runs were the sensor bench at ss, tt and ff (7.5, 6.4 and 5.1 minutes) and the s
 runs the period under fixed-seed mismatch at 27 C with 200 samples. `make layout` draws the core and runs DRC,
 LVS and layout/rules.py, `make pex` extracts the core and runs the whole sensor with pomtic_ctrl on it,
 `make crossings` runs the crossing table of the design review, and `make picture` redraws
-doc/pomtic_core_layout.png. `make model` and `make logic` are not built yet and fail.
+doc/pomtic_core_layout.png. `make model CORNER=ss` fits the model at one corner and prints its parameters
+beside its figures, and `make logic` runs the logic bench, the reset test and the OpenROAD flow of pomtic_ctrl.
+`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, and
+`python3 doc/plot.py --run build/signoff/pomtic --mismatch FOLDER` redraws its curves from a whole run and the
+folder of a 200-sample run.
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells, Python 3 with
-pytest, NumPy and the klayout module, the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification. The last line of `signoff run`
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells,
+OpenROAD-flow-scripts with Yosys and OpenROAD under FLOW_HOME, Python 3 with pytest, NumPy and the klayout module
+(and matplotlib for the curves), the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the
 verdict is SIGNOFF OPEN.
