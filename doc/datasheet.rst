@@ -135,9 +135,10 @@ Every error below is taken after the two-point trim at 10 and 60 C, and the spre
 Results
 -------
 
-The figures come from ``signoff run signoff/pomtic.toml`` in a clean-clone run of .ci/run (see the README). Every
-bench that includes the core simulates the netlist extracted from its layout (capacitance only). The model rows
-come from the real-number model fitted at each corner by the model bench and run with pomtic_ctrl in Icarus.
+The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 40f324b,
+which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
+(capacitance only). The model rows come from the real-number model fitted at each corner by the model bench and
+run with pomtic_ctrl in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +368,8 @@ and 125 C, the fast corner its 1.32 V and -40 C.
 Curves
 ------
 
-The curves are drawn by doc/plot.py from the run folders of the clean-clone run and of the 200-sample run.
+The curves are drawn by doc/plot.py from the run folders of that clean-clone run and of the 200-sample run of
+``make mc``.
 
 .. figure:: period.png
 

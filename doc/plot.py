@@ -5,11 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 CORNERS = ["tt", "ss", "ff"]
 FIGURE = re.compile(r"^(period|error)_(\d+)c(?:_us)? = (\S+)$")
 ENABLE_EDGE = 350e-6
@@ -52,12 +47,17 @@ def oscillator(run, corner):
 
 
 def small_figure():
+    import matplotlib.pyplot as plt
+
     figure, axes = plt.subplots(figsize=(4.8, 3.2), dpi=100)
     axes.grid(True, linewidth=0.4)
     return figure, axes
 
 
 def main():
+    import matplotlib
+
+    matplotlib.use("Agg")
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, required=True, help="folder of a whole signoff run")
     parser.add_argument("--mismatch", type=Path, required=True, help="folder of the 200-sample run")

@@ -172,9 +172,10 @@ between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads
 doc/design_review.rst keeps it with the crossing runs and the project's design targets. The row of the core's
 own configuration, period_fast_window, holds the settled period of the extracted core between 4.9 and 29.7 us
 and reads 11.2 to 27.4 us over the corners. The figures come from a clean-clone run of .ci/run with an empty
-HOME, which took 14.5 minutes on 8 cores (65 CPU minutes) against the project's aim of 30 minutes. Its slowest
-runs were the sensor bench at ss, tt and ff (7.5, 6.4 and 5.1 minutes) and the sweep bench at each corner
-(about 4.4 minutes).
+HOME on commit 40f324b, which ended SIGNOFF PASS on both configurations and took 19.6 minutes on 8 cores
+against the project's aim of 30 minutes. Its slowest runs were the sensor bench at ss, tt and ff (8.1, 6.6 and
+5.1 minutes), the sweep bench at each corner (about 4.3 minutes) and the fault check (4.7 minutes), whose model
+fault reruns the model bench at every corner.
 
 ## Use
 
