@@ -321,9 +321,9 @@ Reading noise
 The reading noise is an estimate from ngspice's small-signal noise analysis (.noise) on the schematic blocks,
 because ngspice has no periodic noise analysis and its devices make no noise in a transient. Small probe decks,
 which are not kept in the project, showed that rppd (4kTR within 0.01 %), both MOS models (white and flicker)
-and the series resistance of cap_cmim make noise in .noise. The threshold generator on its bias, loaded as in the core, and each comparator at its trip
-point give the noise at each threshold crossing, weighted by the comparator's own response, whose -3 dB point
-lies near 300 kHz at tt. Noise above 1 kHz is taken as white and independent from period to period. The timing
+and the series resistance of cap_cmim make noise in .noise. The threshold generator on its bias, loaded as in
+the core, and each comparator at its trip point give the noise at each threshold crossing, weighted by the
+comparator's own response, whose -3 dB point lies near 300 kHz at tt. Noise above 1 kHz is taken as white and independent from period to period. The timing
 capacitor is never reset, so crossing errors add up as a random walk, and the white part of the relative count
 error falls as the square root of the number of periods counted. Flicker noise from 10 Hz to 1 kHz moves every
 period of a conversion alike and is carried without averaging, which makes the fine-setting figure an upper
