@@ -50,16 +50,23 @@ class SimulationError(RuntimeError):
     """ngspice failed, or its waveform holds too few periods."""
 
 
+def ngspice(folder, name, text):
+    """Run one deck in a bench's folder, keep its log beside it and return the transcript."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    transcript = done.stdout + done.stderr
+    (deck.parent / f"{name}.log").write_text(transcript)
+    if done.returncode != 0 or FAILURE.search(transcript):
+        raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    return transcript
+
+
 def settled_period(name, vdd, temp, stop=400e-6):
     """Settled oscillator period in seconds at one supply and temperature, at the corner's process."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(vdd=vdd, temp=temp, stop=stop, name=name, root=ROOT,
-                                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
-        raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    ngspice(folder, name, DECK.format(vdd=vdd, temp=temp, stop=stop, name=name, root=ROOT,
+                                      header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
     times, values = measure.read_wrdata(folder / f"{name}.txt")
     edges = measure.rising_edges(times, values, vdd / 2)
     try:

@@ -3,7 +3,6 @@ resistor nets taken from the core's extracted netlist in place of the deck's est
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -58,15 +57,11 @@ def main():
     body, swapped = ESTIMATES.subn("* wire loads from the extracted core\n" + lines, body)
     if swapped != 1:
         raise core_runs.SimulationError("benches/loop.sp has no block of estimated wire loads to replace")
-    deck = folder / "loop_extracted.sp"
-    deck.write_text(f"{title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
-                    f".param vdd={os.environ['SIGNOFF_VDD']} vref={os.environ['SIGNOFF_VREF']}\n"
-                    f".temp {os.environ['SIGNOFF_TEMP']}\n{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "loop_extracted.log").write_text(output)
-    if done.returncode != 0 or core_runs.FAILURE.search(output):
-        raise core_runs.SimulationError(f"ngspice failed on {deck}; see loop_extracted.log")
+    output = core_runs.ngspice(folder, "loop_extracted",
+                               f"{title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n"
+                               f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
+                               f".param vdd={os.environ['SIGNOFF_VDD']} vref={os.environ['SIGNOFF_VREF']}\n"
+                               f".temp {os.environ['SIGNOFF_TEMP']}\n{body}")
     figures = re.findall(r"^(dc_gain_db|ota_gain_db|unity_hz|phase_margin_deg|res_error_mv) = (\S+)$", output, re.M)
     if len({name for name, _ in figures}) != 5:
         raise core_runs.SimulationError("the loop bench printed no figures; see loop_extracted.log")

@@ -6,11 +6,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
+import core_runs  # noqa: E402
 import fit  # noqa: E402
 
-FAILURE = fit.re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open")
 TEMPERATURES = [0, 27, 70]
 ENDS = [0, 70]
 FREF = 1e6
@@ -228,18 +228,6 @@ class BenchError(RuntimeError):
     """A simulation failed or the model could not be run."""
 
 
-def ngspice(folder, name, text):
-    """Run one deck in the bench's folder and return its transcript."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    transcript = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(transcript)
-    if done.returncode != 0 or FAILURE.search(transcript):
-        raise BenchError(f"ngspice failed on {deck}; see {name}.log")
-    return transcript
-
-
 def resistor_units():
     lines, node = [], "res"
     for unit in range(1, 17):
@@ -251,8 +239,8 @@ def resistor_units():
 
 def core_run(folder, files, name, temp, periods, saved):
     stop = 400e-6
-    ngspice(folder, name, CORE.format(temp=temp, stop=stop, periods=periods, name=name, saved=" ".join(saved),
-                                      root=ROOT, **files))
+    core_runs.ngspice(folder, name, CORE.format(temp=temp, stop=stop, periods=periods, name=name,
+                                                saved=" ".join(saved), root=ROOT, **files))
     return fit.read_table(folder / f"{name}.txt")
 
 
@@ -260,13 +248,13 @@ def block_fit(folder, files, vdd):
     """Parameters from the threshold generator, the converter and the comparators at the corner."""
     v1, v2, ich, idis = [], [], [], []
     for temp in TEMPERATURES:
-        text = ngspice(folder, f"thresholds_{temp}c", THRESHOLDS.format(temp=temp, **files))
+        text = core_runs.ngspice(folder, f"thresholds_{temp}c", THRESHOLDS.format(temp=temp, **files))
         figures = fit.read_figures(text, ["v1", "v2", "supply_na"], f"thresholds_{temp}c")
         if figures["supply_na"] < 10 or not 0 < figures["v2"] < figures["v1"] < vdd:
             raise BenchError(f"the threshold generator did not start at {temp} C: {figures}")
         v1.append(figures["v1"])
         v2.append(figures["v2"])
-        text = ngspice(folder, f"converter_{temp}c",
+        text = core_runs.ngspice(folder, f"converter_{temp}c",
                        CONVERTER.format(temp=temp, v1=figures["v1"], v2=figures["v2"], resistor=resistor_units(),
                                         **files))
         currents = fit.read_figures(text, ["ich_v1", "ich_v2", "idis_v1", "idis_v2"], f"converter_{temp}c")
@@ -285,7 +273,7 @@ def comparator_delays(folder, files, vdd, v1, v2, ich, idis, ceff):
         rise_end = 8 + 2 * span / rise_rate
         fall_start = rise_end + 2
         fall_end = fall_start + 2 * span / fall_rate
-        text = ngspice(folder, f"comparators_{temp}c", COMPARATORS.format(
+        text = core_runs.ngspice(folder, f"comparators_{temp}c", COMPARATORS.format(
             temp=temp, v1=high, v2=low, half=vdd / 2,
             rise_from=high - span, rise_to=high + span, rise_end=f"{rise_end:.4f}",
             fall_from=low + span, fall_to=low - span, fall_start=f"{fall_start:.4f}", fall_end=f"{fall_end:.4f}",
@@ -401,5 +389,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (fit.FitError, BenchError) as error:
+    except (fit.FitError, BenchError, core_runs.SimulationError) as error:
         sys.exit(f"model: {error}")

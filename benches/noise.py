@@ -11,7 +11,6 @@ falls as 1/sqrt(N), and the flicker part moves every period alike and does not a
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -149,16 +148,9 @@ def simulate(name, body, temp, fixture=False):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     if fixture:
         includes.append(ROOT / "benches" / "fixture.spice")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n" + "".join(f".include \"{path}\"\n" for path in includes)
-                    + f".param vdd={os.environ['SIGNOFF_VDD']} vref={os.environ['SIGNOFF_VREF']}\n"
-                    f".temp {temp}\n{text}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or core_runs.FAILURE.search(output):
-        raise NoiseError(f"ngspice failed on {deck}; see {name}.log")
-    return output
+    return core_runs.ngspice(folder, name, f"{title}\n" + "".join(f".include \"{path}\"\n" for path in includes)
+                             + f".param vdd={os.environ['SIGNOFF_VDD']} vref={os.environ['SIGNOFF_VREF']}\n"
+                             f".temp {temp}\n{text}")
 
 
 def main():
