@@ -33,19 +33,19 @@ xr5 r4 r5 vss rppd w=0.5u l=246u
 xr6 r5 vss vss rppd w=0.5u l=246u
 
 * enable
-xmi1 enable_n en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xmi2 enable_n en vss vss sg13_lv_nmos w=0.5u l=0.5u
-xmu pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xmd nbias enable_n vss vss sg13_lv_nmos w=0.5u l=0.5u
-xmcut pbias en drain vss sg13_lv_nmos w=2u l=0.5u $ cuts the xm2 branch, which leaks 10 nA through r when fast and hot
+xenable_p enable_n en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xenable_n enable_n en vss vss sg13_lv_nmos w=0.5u l=0.5u
+xpbias_off pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xnbias_off nbias enable_n vss vss sg13_lv_nmos w=0.5u l=0.5u
+xcut pbias en drain vss sg13_lv_nmos w=2u l=0.5u $ cuts the xm2 branch, which leaks 10 nA through r when fast and hot
 
 * start-up
 * kick is precharged while en is low and follows vdd through the capacitor on a supply ramp. Once nbias is up,
-* xmx empties it, so the branch draws no current in operation.
-xmk kick en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xck vdd kick cap_cmim w=6u l=6u $ 54 fF, about ten times the kick node parasitics
-xmx kick nbias vss vss sg13_lv_nmos w=1u l=1u
-xms pbias kick switch vss sg13_lv_nmos w=0.5u l=0.5u
-xme switch en vss vss sg13_lv_nmos w=0.5u l=0.5u
+* xkick_clear empties it, so the branch draws no current in operation.
+xkick_precharge kick en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xkick_capacitor vdd kick cap_cmim w=6u l=6u $ 54 fF, about ten times the kick node parasitics
+xkick_clear kick nbias vss vss sg13_lv_nmos w=1u l=1u
+xkick_switch pbias kick switch vss sg13_lv_nmos w=0.5u l=0.5u
+xkick_enable switch en vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 .ends pomtic_bias

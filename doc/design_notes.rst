@@ -73,7 +73,7 @@ The ratio was retuned to 8 with six resistor units.
 A mismatch spread of 3.3 % in the bias current pushed the threshold generator past its share. The diode and
 the mirror (xm1, xm3, xm4) are now two by two arrays of unit segments, which gives 1.6 %.
 
-With en low, the ratioed branch leaked 10 nA through the resistor at ff and 70 C. A switch (xmcut) now cuts
+With en low, the ratioed branch leaked 10 nA through the resistor at ff and 70 C. A switch (xcut) now cuts
 that branch while the core is off.
 
 Threshold generator

@@ -251,76 +251,74 @@ def port(drawing, cell, x, y, bottom="Metal1"):
 
 
 def draw_vtgen(drawing, cell):
-    d, c = drawing, cell
-    via = lambda x, y: d.via(c, x, y, "Metal1", "Metal2")
+    via = lambda x, y: drawing.via(cell, x, y, "Metal1", "Metal2")
 
     # n1, n3 and n2 in one row, same orientation, with a substrate tie between n1 and n3
-    n1, n1_gates = chain(d, c, "nmos", 6.4, 0.35, 0.0, 0.0, 8, "bottom")
-    n3, n3_gates = chain(d, c, "nmos", 17.5, 0.3, 7.44, 0.0, 4, "top")
-    n2, n2_gates = chain(d, c, "nmos", 30.0, 3.5, 10.96, 0.0, 2, "bottom")
-    d.place(c, d.pcell("ptap1", w="0.5u", l="17.5u"), 6.54, 0.0)
-    d.place(c, d.pcell("ptap1", w="19.92u", l="0.5u"), 0.0, -1.6)
-    d.place(c, d.pcell("ptap1", w="0.5u", l="30.8u"), 19.42, -0.8)
-    d.box(c, "Metal1", 19.59, -1.48, 19.75, -0.6)
-    d.box(c, "pSD", 19.39, -1.1, 19.95, -0.8)
+    n1, n1_gates = chain(drawing, cell, "nmos", 6.4, 0.35, 0.0, 0.0, 8, "bottom")
+    n3, n3_gates = chain(drawing, cell, "nmos", 17.5, 0.3, 7.44, 0.0, 4, "top")
+    n2, n2_gates = chain(drawing, cell, "nmos", 30.0, 3.5, 10.96, 0.0, 2, "bottom")
+    drawing.place(cell, drawing.pcell("ptap1", w="0.5u", l="17.5u"), 6.54, 0.0)
+    drawing.place(cell, drawing.pcell("ptap1", w="19.92u", l="0.5u"), 0.0, -1.6)
+    drawing.place(cell, drawing.pcell("ptap1", w="0.5u", l="30.8u"), 19.42, -0.8)
+    drawing.box(cell, "Metal1", 19.59, -1.48, 19.75, -0.6)
+    drawing.box(cell, "pSD", 19.39, -1.1, 19.95, -0.8)
 
     # p1 units and p2 above n1 and n3, sources on the right
-    p1a = d.mos(c, "pmos", 1.0, 8.0, 0.0, 18.9, "top")
-    p1b = d.mos(c, "pmos", 1.0, 8.0, 0.0, 20.52, "bottom")
-    p1c = d.mos(c, "pmos", 1.0, 8.0, 0.0, 22.12, "top")
-    p2 = d.mos(c, "pmos", 1.0, 8.0, 0.0, 24.0, "top")
-    d.place(c, d.pcell("ntap1", w="1u", l="1u"), 9.2, 21.0)
-    d.box(c, "NWell", -0.5, 18.4, 10.44, 25.6)
+    p1a = drawing.mos(cell, "pmos", 1.0, 8.0, 0.0, 18.9, "top")
+    p1b = drawing.mos(cell, "pmos", 1.0, 8.0, 0.0, 20.52, "bottom")
+    p1c = drawing.mos(cell, "pmos", 1.0, 8.0, 0.0, 22.12, "top")
+    p2 = drawing.mos(cell, "pmos", 1.0, 8.0, 0.0, 24.0, "top")
+    drawing.place(cell, drawing.pcell("ntap1", w="1u", l="1u"), 9.2, 21.0)
+    drawing.box(cell, "NWell", -0.5, 18.4, 10.44, 25.6)
     # one implant over the stack, the rows' own are closer than pSD.b
-    d.box(c, "pSD", -0.18, 18.6, 8.86, 25.3)
+    drawing.box(cell, "pSD", -0.18, 18.6, 8.86, 25.3)
 
     # v1: n1 drain, all n1 and n2 gates, p1 drains
-    d.box(c, "Metal1", n1[0].left, -0.44, n2_gates[-1].right, -0.18)
-    stretch(d, c, n1[0], -0.44, p1c["s"].top)
-    ports = {"v1": port(d, c, -0.75, 3.2)}
-    d.box(c, "Metal1", -0.4, 3.1, n1[0].right, 3.3)
+    drawing.box(cell, "Metal1", n1[0].left, -0.44, n2_gates[-1].right, -0.18)
+    stretch(drawing, cell, n1[0], -0.44, p1c["s"].top)
+    ports = {"v1": port(drawing, cell, -0.75, 3.2)}
+    drawing.box(cell, "Metal1", -0.4, 3.1, n1[0].right, 3.3)
 
     # v2: n3 drain and gates, n2 source, one short bridge to the pad below
-    d.box(c, "Metal1", n3_gates[0].left, n3_gates[0].bottom, n3[-1].right, n3_gates[0].top)
-    stretch(d, c, n3[-1], n3[-1].top, n3_gates[0].top)
-    d.box(c, "Metal1", n3[-1].left, 0.3, n2[0].right, 0.7)
+    drawing.box(cell, "Metal1", n3_gates[0].left, n3_gates[0].bottom, n3[-1].right, n3_gates[0].top)
+    stretch(drawing, cell, n3[-1], n3[-1].top, n3_gates[0].top)
+    drawing.box(cell, "Metal1", n3[-1].left, 0.3, n2[0].right, 0.7)
     bridge = (n3[-1].right + n2[0].left) / 2
     via(bridge, 0.5)
-    d.wire(c, "Metal2", bridge, 0.5, bridge, -2.2, 0.2)
-    ports["v2"] = port(d, c, bridge, -2.2, "Metal2")
+    drawing.wire(cell, "Metal2", bridge, 0.5, bridge, -2.2, 0.2)
+    ports["v2"] = port(drawing, cell, bridge, -2.2, "Metal2")
 
     # vss: n1 and n3 ends to the tie between them, that tie to the bottom row
-    d.box(c, "Metal1", n1[-1].left, 3.0, n3[0].right, 3.3)
+    drawing.box(cell, "Metal1", n1[-1].left, 3.0, n3[0].right, 3.3)
     via(6.79, 0.5)
     via(6.79, -1.35)
-    d.wire(c, "Metal2", 6.79, 0.5, 6.79, -1.35, 0.2)
-    d.box(c, "Metal1", 12.9, -2.2, 13.1, -1.35)
-    ports["vss"] = port(d, c, 13.0, -2.2)
+    drawing.wire(cell, "Metal2", 6.79, 0.5, 6.79, -1.35, 0.2)
+    drawing.box(cell, "Metal1", 12.9, -2.2, 13.1, -1.35)
+    ports["vss"] = port(drawing, cell, 13.0, -2.2)
 
     # p1 drains on the v1 column, p1 gates on pbias
     via(column(p1a["g"]), p1a["g"].center().y)
     via(column(p1c["g"]), p1c["g"].center().y)
-    d.wire(c, "Metal2", column(p1a["g"]), p1a["g"].center().y, column(p1a["g"]), 29.9, 0.2)
-    ports["pbias"] = port(d, c, column(p1a["g"]), 29.9, "Metal2")
+    drawing.wire(cell, "Metal2", column(p1a["g"]), p1a["g"].center().y, column(p1a["g"]), 29.9, 0.2)
+    ports["pbias"] = port(drawing, cell, column(p1a["g"]), 29.9, "Metal2")
 
     # load: p2 drain and gate to the n2 drain
-    stretch(d, c, p2["s"], p2["s"].top, p2["g"].top)
-    d.box(c, "Metal1", p2["s"].left, p2["g"].bottom, 6.6, p2["g"].top)
+    stretch(drawing, cell, p2["s"], p2["s"].top, p2["g"].top)
+    drawing.box(cell, "Metal1", p2["s"].left, p2["g"].bottom, 6.6, p2["g"].top)
     load_y = p2["g"].center().y
     via(6.4, load_y)
     via(column(n2[-1]), load_y)
-    d.wire(c, "Metal2", 6.4, load_y, column(n2[-1]), load_y, 0.2)
+    drawing.wire(cell, "Metal2", 6.4, load_y, column(n2[-1]), load_y, 0.2)
 
     # vdd: p sources, the well tie and the pad
-    stretch(d, c, p1a["d"], p1a["d"].bottom, 29.9)
-    d.box(c, "Metal1", p1a["d"].right, 21.4, 9.5, 21.6)
-    ports["vdd"] = port(d, c, column(p1a["d"]), 29.9)
+    stretch(drawing, cell, p1a["d"], p1a["d"].bottom, 29.9)
+    drawing.box(cell, "Metal1", p1a["d"].right, 21.4, 9.5, 21.6)
+    ports["vdd"] = port(drawing, cell, column(p1a["d"]), 29.9)
     return ports
 
 
 def draw_bias(drawing, cell):
-    d, c = drawing, cell
-    via = lambda x, y: d.via(c, x, y, "Metal1", "Metal2")
+    via = lambda x, y: drawing.via(cell, x, y, "Metal1", "Metal2")
     ports = {}
 
     # nmos array, two l=8u units a row on shared diffusion. xm2 rows hold drain, source, drain and
@@ -328,77 +326,77 @@ def draw_bias(drawing, cell):
     # on the middle. neighbouring rows share their gate line.
     rows = [(1.0, 0.0, "top"), (1.16, 1.62, "bottom"), (1.0, 3.38, "top"), (1.0, 5.0, "bottom"),
             (1.16, 6.6, "top"), (1.0, 8.38, "bottom")]
-    nmos = [chain(d, c, "nmos", w, 8.0, 0.0, y, 2, gate) for w, y, gate in rows]
+    nmos = [chain(drawing, cell, "nmos", w, 8.0, 0.0, y, 2, gate) for w, y, gate in rows]
     bus = 17.6
     for index in (0, 2, 4):
         gate = nmos[index][1][0]
-        d.box(c, "Metal1", gate.left, gate.bottom, bus + 0.13, gate.top)
-    d.box(c, "Metal1", bus - 0.13, 1.18, bus + 0.13, 13.92)
+        drawing.box(cell, "Metal1", gate.left, gate.bottom, bus + 0.13, gate.top)
+    drawing.box(cell, "Metal1", bus - 0.13, 1.18, bus + 0.13, 13.92)
     for index, line in ((1, 0), (4, 4)):
         strip = nmos[index][0][2]
         gate = nmos[line][1][0]
-        d.box(c, "Metal1", strip.left, min(strip.top, gate.bottom), strip.right, max(strip.bottom, gate.top))
+        drawing.box(cell, "Metal1", strip.left, min(strip.top, gate.bottom), strip.right, max(strip.bottom, gate.top))
     # substrate ties, left column and bottom row
-    d.place(c, d.pcell("ptap1", w="0.5u", l="10.4u"), -1.2, -0.8)
-    d.place(c, d.pcell("ptap1", w="30.8u", l="0.5u"), -1.2, -1.6)
-    d.box(c, "pSD", -1.23, -1.1, -0.67, -0.8)
-    d.box(c, "Metal1", -1.03, -1.48, -0.87, -0.6)
+    drawing.place(cell, drawing.pcell("ptap1", w="0.5u", l="10.4u"), -1.2, -0.8)
+    drawing.place(cell, drawing.pcell("ptap1", w="30.8u", l="0.5u"), -1.2, -1.6)
+    drawing.box(cell, "pSD", -1.23, -1.1, -0.67, -0.8)
+    drawing.box(cell, "Metal1", -1.03, -1.48, -0.87, -0.6)
     for index in (1, 4):
         strip = nmos[index][0][0]
         y = strip.center().y
-        d.box(c, "Metal1", -1.03, y - 0.1, strip.right, y + 0.1)
+        drawing.box(cell, "Metal1", -1.03, y - 0.1, strip.right, y + 0.1)
     # drain on the outer columns, source on the middle one
     for index in (0, 2, 3, 5):
         for strip in nmos[index][0]:
             via(column(strip), strip.center().y)
     drain_y = 9.85
-    d.wire(c, "Metal2", 0.15, 0.5, 0.15, drain_y, 0.2)
-    d.wire(c, "Metal2", 16.91, 0.5, 16.91, drain_y, 0.2)
-    d.wire(c, "Metal2", 8.53, 8.88, 8.53, -2.3, 0.2)
-    ports["source"] = port(d, c, 8.53, -2.3, "Metal2")
+    drawing.wire(cell, "Metal2", 0.15, 0.5, 0.15, drain_y, 0.2)
+    drawing.wire(cell, "Metal2", 16.91, 0.5, 16.91, drain_y, 0.2)
+    drawing.wire(cell, "Metal2", 8.53, 8.88, 8.53, -2.3, 0.2)
+    ports["source"] = port(drawing, cell, 8.53, -2.3, "Metal2")
 
     # pmos array, xm3 rows (vdd, m3, pbias) outside and xm4 rows (vdd, m4, nbias) inside
     rows = [(10.9, "top"), (12.52, "bottom"), (14.12, "top"), (15.74, "bottom")]
-    pmos = [chain(d, c, "pmos", 1.0, 8.0, 0.0, y, 2, gate) for y, gate in rows]
-    d.box(c, "NWell", -2.0, 10.2, 29.3, 17.9)
-    d.box(c, "pSD", -0.18, 10.6, 17.24, 17.04)
+    pmos = [chain(drawing, cell, "pmos", 1.0, 8.0, 0.0, y, 2, gate) for y, gate in rows]
+    drawing.box(cell, "NWell", -2.0, 10.2, 29.3, 17.9)
+    drawing.box(cell, "pSD", -0.18, 10.6, 17.24, 17.04)
     for index in (0, 2):
         gate = pmos[index][1][0]
-        d.box(c, "Metal1", gate.left, gate.bottom, 16.99, gate.top)
-    d.box(c, "Metal1", 16.83, 11.9, 16.99, 12.08)
-    d.box(c, "Metal1", 16.83, 15.56, 16.99, 15.74)
-    d.box(c, "Metal1", 16.83, 13.52, 16.99, 14.12)
-    d.box(c, "Metal1", 16.83, 13.72, bus + 0.13, 13.92)
+        drawing.box(cell, "Metal1", gate.left, gate.bottom, 16.99, gate.top)
+    drawing.box(cell, "Metal1", 16.83, 11.9, 16.99, 12.08)
+    drawing.box(cell, "Metal1", 16.83, 15.56, 16.99, 15.74)
+    drawing.box(cell, "Metal1", 16.83, 13.52, 16.99, 14.12)
+    drawing.box(cell, "Metal1", 16.83, 13.72, bus + 0.13, 13.92)
     pbias_x = 12.72
     via(pbias_x, 12.21)
     via(pbias_x, 15.43)
-    d.wire(c, "Metal2", pbias_x, 12.21, pbias_x, 18.3, 0.2)
-    ports["pbias"] = port(d, c, pbias_x, 18.3, "Metal2")
-    d.place(c, d.pcell("ntap1", w="1u", l="1u"), -1.7, 13.3)
-    d.box(c, "Metal1", -0.78, 13.72, 0.23, 13.92)
-    d.box(c, "Metal1", 0.07, 10.9, 0.23, 17.2)
-    d.box(c, "Metal1", -1.5, 17.2, 29.0, 17.5)
-    d.box(c, "Metal1", 1.9, 17.35, 2.1, 18.3)
-    ports["vdd"] = port(d, c, 2.0, 18.3)
+    drawing.wire(cell, "Metal2", pbias_x, 12.21, pbias_x, 18.3, 0.2)
+    ports["pbias"] = port(drawing, cell, pbias_x, 18.3, "Metal2")
+    drawing.place(cell, drawing.pcell("ntap1", w="1u", l="1u"), -1.7, 13.3)
+    drawing.box(cell, "Metal1", -0.78, 13.72, 0.23, 13.92)
+    drawing.box(cell, "Metal1", 0.07, 10.9, 0.23, 17.2)
+    drawing.box(cell, "Metal1", -1.5, 17.2, 29.0, 17.5)
+    drawing.box(cell, "Metal1", 1.9, 17.35, 2.1, 18.3)
+    ports["vdd"] = port(drawing, cell, 2.0, 18.3)
 
     # enable and start-up devices in one row, every terminal but vss led up in metal1 to metal2 tracks
-    xmx = d.mos(c, "nmos", 1.0, 1.0, 18.6, 0.0, "top")
-    xmd = d.mos(c, "nmos", 0.5, 0.5, 20.88, 0.0, "top")
-    xmi2 = d.mos(c, "nmos", 0.5, 0.5, 22.66, 0.0, "top")
-    xme = d.mos(c, "nmos", 0.5, 0.5, 24.44, 0.0, "top")
-    xms = d.mos(c, "nmos", 0.5, 0.5, 26.22, 0.0, "top")
-    xmcut = d.mos(c, "nmos", 2.0, 0.5, 28.0, 0.0, "top")
-    for strip in (xmx["s"], xmd["d"], xmi2["s"], xme["s"]):
-        d.box(c, "Metal1", strip.left, -1.3, strip.right, strip.bottom)
-    d.box(c, "Metal1", 12.9, -2.3, 13.1, -1.3)
-    ports["vss"] = port(d, c, 13.0, -2.3)
-    d.box(c, "Metal1", xme["d"].left, 0.1, xms["s"].right, 0.3)
-    d.box(c, "Metal1", xms["d"].left, 0.1, xmcut["s"].right, 0.3)
+    kick_clear = drawing.mos(cell, "nmos", 1.0, 1.0, 18.6, 0.0, "top")
+    nbias_off = drawing.mos(cell, "nmos", 0.5, 0.5, 20.88, 0.0, "top")
+    enable_n = drawing.mos(cell, "nmos", 0.5, 0.5, 22.66, 0.0, "top")
+    kick_enable = drawing.mos(cell, "nmos", 0.5, 0.5, 24.44, 0.0, "top")
+    kick_switch = drawing.mos(cell, "nmos", 0.5, 0.5, 26.22, 0.0, "top")
+    cut = drawing.mos(cell, "nmos", 2.0, 0.5, 28.0, 0.0, "top")
+    for strip in (kick_clear["s"], nbias_off["d"], enable_n["s"], kick_enable["s"]):
+        drawing.box(cell, "Metal1", strip.left, -1.3, strip.right, strip.bottom)
+    drawing.box(cell, "Metal1", 12.9, -2.3, 13.1, -1.3)
+    ports["vss"] = port(drawing, cell, 13.0, -2.3)
+    drawing.box(cell, "Metal1", kick_enable["d"].left, 0.1, kick_switch["s"].right, 0.3)
+    drawing.box(cell, "Metal1", kick_switch["d"].left, 0.1, cut["s"].right, 0.3)
 
     def rise(box, top, width=None):
         x = column(box)
         half = (box.right - box.left) / 2 if width is None else width / 2
-        d.box(c, "Metal1", x - half, box.center().y, x + half, top)
+        drawing.box(cell, "Metal1", x - half, box.center().y, x + half, top)
 
     tracks = {"nbias": 2.9, "enable_n": 3.4, "en": 3.9, "kick": 4.4}
     en_x = 29.8
@@ -407,57 +405,57 @@ def draw_bias(drawing, cell):
         y = tracks[name]
         for x in xs:
             via(x, y)
-        d.wire(c, "Metal2", min(xs), y, max(xs + [end or xs[0]]), y, 0.2)
+        drawing.wire(cell, "Metal2", min(xs), y, max(xs + [end or xs[0]]), y, 0.2)
 
-    rise(xmx["g"], tracks["nbias"], 0.2)
-    rise(xmd["s"], tracks["nbias"])
-    track("nbias", [bus, column(xmx["g"]), column(xmd["s"])])
-    rise(xmd["g"], tracks["enable_n"], 0.2)
-    track("enable_n", [column(xmd["g"]), column(xmi2["d"])])
-    for device in (xmi2, xme, xmcut):
+    rise(kick_clear["g"], tracks["nbias"], 0.2)
+    rise(nbias_off["s"], tracks["nbias"])
+    track("nbias", [bus, column(kick_clear["g"]), column(nbias_off["s"])])
+    rise(nbias_off["g"], tracks["enable_n"], 0.2)
+    track("enable_n", [column(nbias_off["g"]), column(enable_n["d"])])
+    for device in (enable_n, kick_enable, cut):
         rise(device["g"], tracks["en"], 0.2)
-    track("en", [column(xmi2["g"]), column(xme["g"]), column(xmcut["g"])], en_x)
-    rise(xms["g"], tracks["kick"], 0.2)
-    track("kick", [column(xmx["d"]), column(xms["g"])])
+    track("en", [column(enable_n["g"]), column(kick_enable["g"]), column(cut["g"])], en_x)
+    rise(kick_switch["g"], tracks["kick"], 0.2)
+    track("kick", [column(kick_clear["d"]), column(kick_switch["g"])])
     # nbias to its pad below
     via(bus, 1.31)
-    d.wire(c, "Metal2", bus, 1.31, bus, -2.3, 0.2)
-    ports["nbias"] = port(d, c, bus, -2.3, "Metal2")
+    drawing.wire(cell, "Metal2", bus, 1.31, bus, -2.3, 0.2)
+    ports["nbias"] = port(drawing, cell, bus, -2.3, "Metal2")
 
     # pmos of the enable and start-up in the same well, each drain straight above its net's riser
     pmos_y = 14.5
-    xmk = d.mos(c, "pmos", 0.5, 0.5, column(xmx["d"]) - 1.03, pmos_y, "bottom")
-    xmi1 = d.mos(c, "pmos", 0.5, 0.5, column(xmi2["d"]) - 1.03, pmos_y, "bottom")
-    xmu = d.mos(c, "pmos", 0.5, 0.5, column(xms["d"]) - 1.03, pmos_y, "bottom")
-    for device in (xmk, xmi1, xmu):
-        d.box(c, "Metal1", device["s"].left, device["s"].bottom, device["s"].right, 17.2)
-    rise(xmx["d"], xmk["d"].bottom)
-    rise(xmi2["d"], xmi1["d"].bottom)
-    rise(xms["d"], xmu["d"].bottom)
-    en_top = xmk["g"].center().y
-    for device in (xmk, xmi1, xmu):
+    kick_precharge = drawing.mos(cell, "pmos", 0.5, 0.5, column(kick_clear["d"]) - 1.03, pmos_y, "bottom")
+    enable_p = drawing.mos(cell, "pmos", 0.5, 0.5, column(enable_n["d"]) - 1.03, pmos_y, "bottom")
+    pbias_off = drawing.mos(cell, "pmos", 0.5, 0.5, column(kick_switch["d"]) - 1.03, pmos_y, "bottom")
+    for device in (kick_precharge, enable_p, pbias_off):
+        drawing.box(cell, "Metal1", device["s"].left, device["s"].bottom, device["s"].right, 17.2)
+    rise(kick_clear["d"], kick_precharge["d"].bottom)
+    rise(enable_n["d"], enable_p["d"].bottom)
+    rise(kick_switch["d"], pbias_off["d"].bottom)
+    en_top = kick_precharge["g"].center().y
+    for device in (kick_precharge, enable_p, pbias_off):
         via(column(device["g"]), en_top)
-    d.wire(c, "Metal2", column(xmk["g"]), en_top, en_x, en_top, 0.2)
-    d.wire(c, "Metal2", en_x, tracks["en"], en_x, en_top, 0.2)
-    ports["en"] = port(d, c, en_x, 8.0, "Metal2")
-    d.place(c, d.pcell("ntap1", w="1u", l="1u"), 28.0, 14.5)
-    d.box(c, "Metal1", 28.42, 15.0, 28.58, 17.2)
+    drawing.wire(cell, "Metal2", column(kick_precharge["g"]), en_top, en_x, en_top, 0.2)
+    drawing.wire(cell, "Metal2", en_x, tracks["en"], en_x, en_top, 0.2)
+    ports["en"] = port(drawing, cell, en_x, 8.0, "Metal2")
+    drawing.place(cell, drawing.pcell("ntap1", w="1u", l="1u"), 28.0, 14.5)
+    drawing.box(cell, "Metal1", 28.42, 15.0, 28.58, 17.2)
 
-    # drain to xmcut, pbias to the start-up switch and xmu
-    rise(xmcut["d"], drain_y)
-    via(column(xmcut["d"]), drain_y)
-    d.wire(c, "Metal2", 0.15, drain_y, column(xmcut["d"]), drain_y, 0.2)
-    via(column(xms["d"]), 12.21)
-    d.wire(c, "Metal2", pbias_x, 12.21, column(xms["d"]), 12.21, 0.2)
+    # drain to cut, pbias to the start-up switch and pbias_off
+    rise(cut["d"], drain_y)
+    via(column(cut["d"]), drain_y)
+    drawing.wire(cell, "Metal2", 0.15, drain_y, column(cut["d"]), drain_y, 0.2)
+    via(column(kick_switch["d"]), 12.21)
+    drawing.wire(cell, "Metal2", pbias_x, 12.21, column(kick_switch["d"]), 12.21, 0.2)
 
     # start-up capacitor, 6u by 6u, top plate on vdd, bottom plate on kick
-    d.place(c, d.pcell("cmim", w="6u", l="6u"), 21.0, 5.0)
+    drawing.place(cell, drawing.pcell("cmim", w="6u", l="6u"), 21.0, 5.0)
     kick_y = 6.0
-    d.via(c, column(xmx["d"]), kick_y, "Metal1", "Metal5", 2, 2)
-    d.box(c, "Metal5", column(xmx["d"]), kick_y - 0.3, 20.4, kick_y + 0.3)
-    d.box(c, "TopMetal1", 24.18, 10.0, 25.82, 18.17)
-    d.via(c, 25.0, 17.35, "Metal1", "Metal5", 2, 2)
-    d.via(c, 25.0, 17.35, "Metal5", "TopMetal1")
+    drawing.via(cell, column(kick_clear["d"]), kick_y, "Metal1", "Metal5", 2, 2)
+    drawing.box(cell, "Metal5", column(kick_clear["d"]), kick_y - 0.3, 20.4, kick_y + 0.3)
+    drawing.box(cell, "TopMetal1", 24.18, 10.0, 25.82, 18.17)
+    drawing.via(cell, 25.0, 17.35, "Metal1", "Metal5", 2, 2)
+    drawing.via(cell, 25.0, 17.35, "Metal5", "TopMetal1")
     return ports
 
 
