@@ -14,7 +14,7 @@ DECK = """pomtic core at {vdd} V and {temp} C
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/fixture.spice"
-.param vdd={vdd}
+.param vdd={vdd}{reference}
 .temp {temp}
 
 * supplies
@@ -62,10 +62,12 @@ def ngspice(folder, name, text):
     return transcript
 
 
-def settled_period(name, vdd, temp, stop=400e-6):
-    """Settled oscillator period in seconds at one supply and temperature, at the corner's process."""
+def settled_period(name, vdd, temp, stop=400e-6, vref=None):
+    """Settled oscillator period in seconds at one supply and temperature, at the corner's process. A vref given
+    overrides the corner's reference voltage, because the deck's .param comes after the header's."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    ngspice(folder, name, DECK.format(vdd=vdd, temp=temp, stop=stop, name=name, root=ROOT,
+    reference = "" if vref is None else f" vref={vref:g}"
+    ngspice(folder, name, DECK.format(vdd=vdd, temp=temp, stop=stop, name=name, root=ROOT, reference=reference,
                                       header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"]))
     times, values = measure.read_wrdata(folder / f"{name}.txt")
     edges = measure.rising_edges(times, values, vdd / 2)

@@ -97,6 +97,28 @@ def reading_shift(periods_by_supply, slope):
     return (max(periods_by_supply) - min(periods_by_supply)) / abs(slope)
 
 
+def reference_sensitivity(references, periods_by_reference, slope):
+    """Reading shift in C per volt of reference, from the least-squares line of period against reference, for a
+    period slope in period units per C. A higher reference shortens the period, so with a falling period the
+    reading rises and the figure is positive."""
+    if len(references) != len(periods_by_reference):
+        raise MeasureError("references and periods differ in length")
+    if len(references) < 2:
+        raise MeasureError("at least two references are needed")
+    if not all(math.isfinite(value) for value in [*references, *periods_by_reference, slope]):
+        raise MeasureError("a reference, period or slope is not a finite number")
+    if slope == 0:
+        raise MeasureError("a zero slope gives no reading")
+    mean_reference = sum(references) / len(references)
+    mean_period = sum(periods_by_reference) / len(periods_by_reference)
+    spread = sum((reference - mean_reference) ** 2 for reference in references)
+    if spread == 0:
+        raise MeasureError("the references are all equal")
+    covariance = sum((reference - mean_reference) * (period - mean_period)
+                     for reference, period in zip(references, periods_by_reference))
+    return covariance / spread / slope
+
+
 def settle_time(times, values, tolerance=0.01, tail=10):
     """Time after which the signal stays within tolerance of its final value, the mean of its last tail samples."""
     if len(values) < tail + 1:

@@ -101,6 +101,38 @@ def test_reading_shift_both_orders_and_sign():
         measure.reading_shift([18.0, 18.1], 0.0)
 
 
+def test_reference_sensitivity_known_answer_and_sign():
+    references = [0.495, 0.5, 0.505]
+    periods = [18.75, 18.5, 18.25]
+    # -50 us/V of period over -0.05 us/C of slope reads 1000 C/V
+    assert measure.reference_sensitivity(references, periods, -0.05) == pytest.approx(1000.0, rel=1e-9)
+    assert measure.reference_sensitivity(references, periods, 0.05) == pytest.approx(-1000.0, rel=1e-9)
+    assert measure.reference_sensitivity(references, list(reversed(periods)), -0.05) == pytest.approx(-1000.0)
+
+
+def test_reference_sensitivity_in_both_orders():
+    references = [0.495, 0.5, 0.505]
+    periods = [18.8, 18.6, 18.5]
+    expected = -30.0 / -0.05
+    assert measure.reference_sensitivity(references, periods, -0.05) == pytest.approx(expected)
+    assert measure.reference_sensitivity(list(reversed(references)), list(reversed(periods)), -0.05) == \
+        pytest.approx(expected)
+
+
+@pytest.mark.parametrize("references, periods, slope", [
+    ([0.5], [18.5], -0.05),
+    ([], [], -0.05),
+    ([0.495, 0.505], [18.75], -0.05),
+    ([0.5, 0.5], [18.75, 18.25], -0.05),
+    ([0.495, 0.505], [18.75, 18.25], 0.0),
+    ([0.495, 0.505], [18.75, math.nan], -0.05),
+    ([0.495, 0.505], [18.75, 18.25], math.inf),
+])
+def test_reference_sensitivity_refuses_bad_input(references, periods, slope):
+    with pytest.raises(measure.MeasureError):
+        measure.reference_sensitivity(references, periods, slope)
+
+
 def test_read_wrdata(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text(" 0.0  0.0\n 1e-6 1.2\n 2e-6 0.0\n")
