@@ -132,6 +132,52 @@ Operating conditions
 
 Every error below is taken after the two-point trim at 10 and 60 C, and the spread is taken before it.
 
+Reference voltage
+-----------------
+
+The charge current is vref forced across R, so a higher vref shortens the period and raises the reading. The
+vref bench runs the extracted core at 27 C and the corner's supply with vref at 0.495, 0.5 and 0.505 V, fits a
+straight line to the three periods, and divides its slope by the period's temperature slope between 10 and 60 C.
+The figures come from ``signoff sim signoff/pomtic.toml vref`` at each corner, which is not part of the
+clean-clone run below and has no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reading shift per mV of vref at 27 C
+     - 0.5605 C
+     - 0.6350 C
+     - 0.5018 C
+
+The SoC's reference is given 0.25 C of the 2 C error after trim for its bow, 0.5 C of the specification's 1.5 C
+supply shift, and half of the core's own reading noise at ss in each setting. Each limit is its share divided by
+the sensitivity at ss, the highest of the three corners. A drift of vref that is linear in temperature enters
+the counts at the two trim points and is removed by the trim, while a bow is not, so the bow is taken from the
+straight line through vref at 10 and 60 C and is bounded by 0.25 C over 0.635 C per mV. The supply share
+keeps the core's worst own shift (ff in the results) and the reference's together within 1 C, and 0.5 C over
+0.635 C per mV bounds the movement of vref over the 240 mV of supply range. The reading holds the mean period
+over a conversion, so vref noise counts as its rms averaged over that window, from the same lowest frequency as
+the reading-noise estimate. Half of the core's noise adds at most 12 % to the total in quadrature, and the
+two noise limits are half of the fast and fine figures at ss in the reading-noise table over 0.635 C per mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement on vref
+     - Limit
+   * - Bow over 0 to 70 C from the straight line through its values at 10 and 60 C
+     - 0.39 mV
+   * - Movement over the 1.08 to 1.32 V supply
+     - 0.79 mV, a rejection of 49.7 dB
+   * - Noise averaged over a fast conversion of 64 periods (1.2 ms at tt), rms
+     - 57 uV
+   * - Noise averaged over a fine conversion of 2048 periods (38 ms at tt), rms
+     - 41 uV
+
 Results
 -------
 
