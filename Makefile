@@ -41,7 +41,7 @@ crossings: all
 	@mkdir -p build/crossings; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; at=$${crossing#*:}; folder=build/crossings/$$corner$${at:+_$$at}; \
 	  echo "== $$corner $$at"; \
-	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner $${at:+--at $$at} $(VIEW) \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner $${at:+--at $$at} $(VIEW) \
 	    -j $(or $(JOBS),2) --out $$folder > $$folder.log 2>&1 || echo "failed, see $$folder.log"; \
 	  grep -E "^(bias|vtgen|v2i|comp|latch|startup|sweep|supply) " $$folder.log; \
 	done
@@ -57,15 +57,22 @@ pex: all
 picture: gds
 	$(KLAYOUT) -rd input=$(GDS) -rd output=doc/pomtic_core_layout.png -r layout/picture.py
 
-# the two configurations run side by side, and pending is printed whatever the verdict
+# every configuration in signoff/ runs side by side, on 2 jobs unless named here, and pending is printed
+# whatever the verdict
+SIGNOFF_JOBS.pomtic := 6
+SIGNOFF_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+SIGNOFF_RUNS := $(foreach config,$(SIGNOFF_CONFIGS),$(config):$(or $(SIGNOFF_JOBS.$(basename $(notdir $(config)))),2))
+
 test: all
 	python3 -m pytest -q tests
 	python3 layout/rules.py $(GDS)
-	@mkdir -p build/logs; status=0; \
-	signoff run $(CONFIG) -j 6 > build/logs/pomtic.log 2>&1 & sensor=$$!; \
-	signoff run $(CORE_CONFIG) -j 2 > build/logs/pomtic_core.log 2>&1 & core=$$!; \
-	wait $$sensor || status=1; wait $$core || status=1; \
-	cat build/logs/pomtic.log build/logs/pomtic_core.log; \
+	@mkdir -p build/logs; status=0; runs=; \
+	for run in $(SIGNOFF_RUNS); do \
+	  config=$${run%%:*}; name=$$(basename $$config .toml); \
+	  signoff run $$config -j $${run##*:} > build/logs/$$name.log 2>&1 & runs="$$runs $$!"; \
+	done; \
+	for process in $$runs; do wait $$process || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # fitted parameters and figures at one corner

@@ -76,8 +76,8 @@ with overflow set and valid pulsed.
 | Layout of the core | layout/pomtic_core.py, which writes build/gds/pomtic_core.gds; picture in doc/pomtic_core_layout.png |
 | Rule measurement on the layout | layout/rules.py (LU.b and the wide-metal spacing rules) |
 | Conversion logic | rtl/pomtic_ctrl.sv |
-| Benches | benches/*.sp, with the measurement scripts benches/*.py |
-| Sign-off configurations | signoff/pomtic.toml (the sensor), signoff/pomtic_core.toml (the drawn core), signoff/pomtic.limits.toml (locked copy), signoff/pending, and signoff/crossings.toml for the crossing runs |
+| Benches | benches/*.sp, with the measurement scripts benches/*.py, and benches/crossings.toml for the crossing runs |
+| Sign-off configurations | signoff/pomtic.toml (the sensor), signoff/pomtic_core.toml (the drawn core), signoff/pomtic.limits.toml (locked copy) and signoff/pending |
 | Design review and notes | doc/design_review.rst, doc/design_notes.rst |
 | Real-number model and its fit | model/pomtic_core_model.sv, model/fit.py, with the model bench benches/model.py |
 | Logic bench, reset test, flow | benches/logic_bench.sv, benches/reset_bench.sv, flow/pomtic_ctrl/ with benches/logic.py, reset.py and flow.py |
