@@ -817,7 +817,8 @@ def draw_comp(drawing, cell):
     first_low, diode_low = y_load + 1.5, y_load + load_w + 0.31
     first_high, diode_high, tail_high = y_input + 1.0, y_input + 2.0, y_input + 4.0
     inn_y, inp_y = y_input + input_w + 0.31, y_input + input_w + 1.1
-    pbias_y, tail_top, out_top = y_source - 0.31, y_source + 0.25, y_source + 0.75
+    # the output bus runs a micron above the tail bus, since each output edge kicks the tail through their coupling
+    pbias_y, tail_top, out_top = y_source - 0.31, y_source + 0.25, y_source + 1.45
 
     # mirror loads, ABBA with a dummy at each end
     loads = []
@@ -897,6 +898,8 @@ def draw_comp(drawing, cell):
         sources.append(device)
         strip_to(drawing, cell, device["left"], vdd_y)
         metal2_via(drawing, cell, device["x"], pbias_y)
+        if index >= tail_units:
+            strip_to(drawing, cell, device["right"], out_top)
         metal2_via(drawing, cell, device["right"].center().x, tail_top if index < tail_units else out_top)
     right_source = sources[-1]["active"].right
     # the last tie follows the row's end, so the far source stays within 20 um of one (LU.a)
@@ -964,8 +967,10 @@ LATCH_FEEDTHROUGHS = {"charge_off_b": 4, "charge_on_b": 5, "enable_b": 8, "enabl
                       "osc": 17}
 LATCH_LOWER = {"cap": 0, "reset_mid": 0, "hold": 0, "charge_off_b": 0, "charge_on_b": 0, "enable_b": 0, "enable": 0,
                "q": 0, "qb": 0, "q_b": 0, "osc": 0, "idis": 1, "nand_low": 1, "qb_low": 1}
-LATCH_MIDDLE = {"charge_off_b": 0, "en": 0, "charge_on_b": 1, "below": 1, "ich": 2, "enable": 2, "osc": 2, "q": 3,
-                "qb": 4, "q_b": 4, "enable_b": 5, "above": 5}
+# ich has the bottom track to itself, with the static enable_b above it, so that no net that swings from rail to
+# rail runs beside it: each such edge would put a charge proportional to vdd into cap through the switch
+LATCH_MIDDLE = {"ich": 0, "en": 0, "enable_b": 1, "charge_off_b": 2, "enable": 2, "charge_on_b": 3, "below": 3, "q": 4,
+                "osc": 4, "qb": 5, "q_b": 5, "above": 6}
 LATCH_UPPER = {"charge_off_b": 0, "charge_on_b": 0, "enable_b": 0, "enable": 0, "q_top": 0, "q": 0, "qb_top": 0,
                "q_b": 0, "osc": 0, "q_mid": 1, "qb": 1}
 
@@ -1086,6 +1091,9 @@ def draw_latch(drawing, cell):
         for x in xs:
             if x not in (left_outer, left_inner, right_inner, right_outer):
                 metal2_via(drawing, cell, x, y)
+    # enable_b runs on over ich as a static shield
+    shield_y = middle[LATCH_MIDDLE["enable_b"]]
+    horizontal(drawing, cell, shield_y, x0, min(pins[("middle", "enable_b")]))
 
     # rails, with the ties beyond them so that no strip ends on a tie's edge
     left, right = left_outer - 0.4, right_outer + 0.4
