@@ -1,6 +1,7 @@
-pomtic_comp delay on 19 mV/us ramps through v1 and v2, loaded by the latch
+pomtic_comp delay on ramps through v1 and v2, loaded by the latch
 
-.param high=0.32 low=0.15
+* thresholds and ramp rate in V/s, which --at can set to the core's own
+.param high=0.32 low=0.15 rate=19e3
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -22,13 +23,13 @@ xwire_nbias nbias 0 cparasitic c=20f
 vthreshold_high v1_source 0 {high}
 rthreshold_high v1_source inn 100k
 xwire_inn inn 0 cparasitic c=10f
-vramp ramp_source 0 pwl(0 0.28 8u 0.28 14.3u 0.3997)
+vramp ramp_source 0 pwl(0 {high-0.04} 8u {high-0.04} 14.3u {high-0.04+rate*6.3e-6})
 rramp ramp_source inp 10k
 xtiming inp 0 cap_cmim w=40u l=40u
 vthreshold_low v2_source 0 {low}
 rthreshold_low v2_source v2 100k
 xwire_v2 v2 0 cparasitic c=10f
-vramp_low ramp_low_source 0 pwl(0 0.2 10u 0.2 16.3u 0.0803)
+vramp_low ramp_low_source 0 pwl(0 {low+0.05} 10u {low+0.05} 16.3u {low+0.05-rate*6.3e-6})
 rramp_low ramp_low_source falling 10k
 xtiming_low falling 0 cap_cmim w=40u l=40u
 
