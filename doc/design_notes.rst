@@ -218,6 +218,147 @@ tolerances, so the failure is one of convergence and not of the circuit. The cur
 1e-13, which suits currents of a few nA, and every node has a 10 TOhm shunt (rshunt), which leaks 20 fA from
 the timing node against 50 nA of ramp current. All four runs complete with both settings.
 
+Supply
+------
+
+The extracted core followed the supply five times as much as the schematic at ff (24 ns of period over 1.08 to
+1.32 V against 4 ns, a shift of 0.483 C against 0.087 C). The couplings of the extracted netlist were sorted by
+net pair and deleted in scratch copies of it, and the supply_108 and supply_132 decks of the supply bench were
+rerun on each copy at ff and 27 C. Rail-to-rail nets are the comparator outputs, osc and the latch's inner nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 18
+
+   * - Couplings deleted
+     - Capacitance
+     - Period change over the supply
+   * - none (extracted core as drawn)
+     - 0
+     - 23.0 ns
+   * - every coupling of the netlist
+     - 2109 fF
+     - 6.3 ns
+   * - rail-to-rail nets to every other net
+     - 30.5 fF
+     - 2.8 ns
+   * - rail-to-rail nets to ich
+     - 8.5 fF
+     - -0.1 ns
+   * - charge_on_b to every other net
+     - 5.4 fF
+     - -0.2 ns
+   * - q to every other net
+     - 5.5 fF
+     - 15.6 ns
+   * - the upper comparator's output to its own tail
+     - 3.5 fF
+     - 21.4 ns
+   * - rail-to-rail nets to cap
+     - 0.63 fF
+     - 26.8 ns
+   * - none, schematic core
+     -
+     - 4.0 ns
+
+Nearly all of the extra sensitivity came through ich, the node between the charge copy and its switches. In the
+latch's middle channel ich ran on a track between charge_on_b and q, so each edge of the switch gates put a
+charge proportional to vdd onto ich, and the switch passed it on to cap. ich now has the bottom track to itself,
+with the static enable_b above it as a shield over its whole run, and the comparator's output bus runs 1.2 um
+above its tail bus instead of 0.5 um. The supply bench on the extracted core then reads 0.112 C at ff (from
+0.483 C) and 0.102 C at tt (from 0.205 C).
+
+At ss the old layout had hidden the schematic's own sensitivity, because the same couplings that added 0.4 C at
+ff happened to cancel it there. With them gone the extracted core reads 0.341 C at ss (0.088 C before), against
+0.232 C on the schematic. Deleting every rail-to-rail coupling of the new extracted netlist at ss moves the
+period change only from -25.3 to -24.2 ns, while deleting every coupling gives -11.9 ns. The rest of the
+extracted sensitivity at ss is load on the comparators' own nodes, which makes their delays longer, and the
+delays follow the bias current in proportion.
+
+The share of each term was taken from the schematic core at 27 C, with cap, V1, V2 and osc saved on a 10 ns step
+at 1.08 and 1.32 V. Each settled period splits into the rise from V2 to V1, the upper excursion above V1, the
+fall and the lower excursion below V2. The delay runs from cap crossing the threshold to the osc edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17
+
+   * - Change from 1.08 to 1.32 V
+     - ff
+     - ss
+   * - period
+     - +4.0 ns
+     - -17.0 ns
+   * - rise, V2 to V1
+     - +5.6 ns
+     - +3.4 ns
+   * - upper excursion
+     - -1.5 ns
+     - -11.8 ns
+   * - fall, V1 to V2
+     - -0.2 ns
+     - -0.6 ns
+   * - lower excursion
+     - +0.2 ns
+     - -8.0 ns
+   * - upper delay to osc
+     - -4.1 ns
+     - -11.6 ns
+   * - lower delay to osc
+     - -1.3 ns
+     - -6.2 ns
+   * - V1 - V2
+     - +0.066 %
+     - +0.039 %
+   * - rising and falling slope
+     - -0.057 %, -0.052 %
+     - +0.017 %, -0.018 %
+
+The bias current rises 4.2 % over the supply range at ff (a pbias copy at fixed drain voltage, bias block
+alone), because the drain of xm2 follows vdd. That rise shortens both comparator delays and lifts V1 - V2, and
+the two cancel at ff but not at ss. On the comparator bench at ff, 27 C, the core's thresholds (0.225 and
+0.140 V) and its 14.9 mV/us ramp, the delay to the latch flipping falls by 5.4 ns (upper) and 3.4 ns (lower)
+from 1.08 to 1.32 V. With the bias current held fixed it rises instead, by 2.1 and 3.2 ns, because the latch's
+ratioed input gates trip at a level that rises with vdd (3.9 ns of the upper delay).
+
+Five compensations were tried on the schematic in scratch copies, each judged by the same split at ff and ss
+and by the supply and sweep benches. None was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - The bias current held against the supply by a cascode on xm2 with an ideal gate voltage
+     - The period falls by 78 ns at ff. V1 - V2 falls 0.79 % with the supply at a fixed bias current, and only
+       the bias current's own rise holds it today.
+   * - The comparators alone on a second, ideally cascoded bias
+     - The period rises by 22 ns at ff. The delays now rise with vdd (upper 3.4 ns, lower 5.2 ns), the latch
+       trip among them.
+   * - The comparators on a copy of the charge current (a PMOS copy of the pass gate, a self-cascoded NMOS
+       mirror that holds its current within 0.64 % over the supply, and a PMOS diode), with a stage inside each
+       comparator whose pull-up is one unit current, so that it trips at a level that does not follow vdd
+     - Both delays hold within 0.9 ns at ff, and the supply bench on the schematic reads 0.027 C at tt and
+       0.126 C at ss, at 2.74 uW. The comparators' current no longer rises with temperature, so their delays
+       bend the period, and the sweep at ff reads 1.07 C of error after trim on the schematic (0.15 C before)
+       and 0.43 C over 30 to 45 C. Not kept.
+   * - The same with the tails left on pbias, or the trip stage alone on pbias
+     - 0.26 C of error at ff but the delays still follow vdd (upper 5.2 ns, lower 1.9 ns at ff, period -21 ns at
+       ss), or -14 ns of period at ff. Not kept.
+   * - Every block on a bias current that holds against the supply: xcut of the bias block turned into a
+       cascode of xm2, its gate from a PMOS unit into a long NMOS diode, N2 of the threshold generator cascoded
+       from the same gate, and the current-set trip stage in each comparator
+     - The bias current moves 0.4 % over the supply (4.2 % before) and both delays hold within 1.8 ns at ff and
+       3.7 ns at ss, but the period still moves 7.7 ns at ff and -19.0 ns at ss. The terms that the bias
+       current's rise cancels today take over: V1 - V2 through P1's channel-length modulation (+0.105 % on the
+       threshold generator alone) and the charge current through the converter's finite loop gain at ss (the
+       rising slope +0.072 %). Not kept.
+
+With the current-set trip stage the latch flips within one 50 ns time step, and the supply bench's edges then
+fall on the step grid (periods of 12.356, 12.412 and 12.466 us in one run at ff). A 20 ns step removes this at
+16 % more run time. The kept design has no such stage and keeps the 50 ns step.
+
 Logic input bridge
 ------------------
 

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before the first circuit was drawn, by working concrete cases through it at the worst
 corner. This table keeps each fault that held for the plan, the fix taken, and the test or run that covers it.
-R1 came from a second reading of the plan and the specification, and DR9 to DR13 from a review of the
-plan's model, verification and layout sections. Status names what has been run so far.
+R1 came from a second reading of the plan and the specification, DR9 to DR13 from a review of the
+plan's model, verification and layout sections, and R2 to R7 from a review of the signed-off design. Status
+names what has been run so far.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +38,7 @@ plan's model, verification and layout sections. Status names what has been run s
      - The budget is held in ns at the shortest period, with 12 ns for both comparator delays together, and
        the loop gain at ss is reported beside the phase margin.
      - Comparator ramp bench at 1.08 and 1.32 V at ff and 27 C, the loop bench's dc_gain_db, and the supply
-       bench at ff. Run.
+       bench at ff. Run on the schematic first, and on the extracted core under R2.
    * - DR4
      - high
      - A model that takes C from the netlist misses the comparator gates, switches and wiring on the timing
@@ -125,6 +126,34 @@ plan's model, verification and layout sections. Status names what has been run s
      - Every core transient saves only the nodes it measures and stops once its measure is taken, and the two
        configurations run side by side.
      - Timed .ci/run on a clean clone, named in the README. Run.
+   * - R2
+     - high
+     - The drawn core multiplied the supply shift by 5.5 at ff (0.483 C on the extracted core against 0.087 C on
+       the schematic), while DR3 was closed on the schematic alone. Rail-to-rail nets coupled into ich, the node
+       between the charge copy and its switches, and each comparator's output into its own tail.
+     - ich runs on a track of its own in the latch under the static enable_b, and the comparator's output bus
+       runs 1.2 um above its tail bus. The coupling table and the share of each term of the period are in the
+       design notes, with the compensations of the comparator delay that were tried and not kept.
+     - Supply bench on the extracted core at every corner and at the crossings (table below). Run. The
+       project's target of 0.15 C is met at tt and ff and missed at ss (see Design targets).
+   * - R5
+     - medium
+     - The reading follows vref at about 0.56 C per mV at tt, so a bow or a supply dependence of the SoC's
+       reference survives the trim, and no document stated what the reference must hold.
+     - The vref bench prints the reading shift per mV at every corner, and the datasheet states the
+       reference's bow, supply rejection and noise for a stated share of the error budget.
+     - vref bench at tt, ss and ff on the extracted core, a printed figure with no row. Run.
+   * - R6
+     - low
+     - This document quoted figures that no run of the kept design makes (an error after trim of 0.64 C at ff,
+       start-up of 46.0 and 47.5 us with worst passives).
+     - The figures were rerun on the kept design or struck, and each older figure names its design.
+     - The block runs and crossing runs below. Run.
+   * - R7
+     - low
+     - pomtic_bias and the layout script used short names (xmu, xmd, xmk, d, c, t, xl, xd, py, ch).
+     - Whole words. The renames leave the drawn core unchanged.
+     - An XOR of the GDS before and after each rename is empty, and LVS matches. Run.
 
 Block runs for the review
 -------------------------
