@@ -159,7 +159,8 @@ Block runs for the review
 -------------------------
 
 Each figure comes from a schematic run of the named bench with ``signoff sim signoff/pomtic.toml BENCH`` at the
-named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
+named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``. The comparator bench takes the core's
+thresholds and ramp rate as ``--at high=0.225 --at low=0.14 --at rate=14.9e3``.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +173,9 @@ named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
    * - DR1
      - v2i at ff (1.32 V, 70 C)
      - idis at 0.10 V and at 0.12 V of drain, against idis at 0.40 V
-     - 0.888 and 0.939. V2 is 0.125 V there (vtgen at ff), so the discharge copy sits above its knee, and
-       the remaining slope of the lv NMOS is covered by the sweep at ff (error_c 0.64 C).
+     - 0.885 and 0.927 on the kept design (0.888 and 0.939 on the first cut, with the discharge devices at
+       w=5u l=100u). V2 is 0.125 V there (vtgen at ff), so the discharge copy sits above its knee, and the
+       remaining slope of the lv NMOS enters the sweep at ff (error_trim in the datasheet's results).
    * - DR2
      - loop at ss
      - phase margin, loop gain at DC, OTA gain, unity-gain frequency
@@ -184,10 +186,12 @@ named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``.
      - enable_us, settle of I in R
      - 31.5 us and 14.7 us.
    * - DR3
-     - comp at ff 27 C, 1.08 and 1.32 V
+     - comp at ff 27 C, 1.08 and 1.32 V, at the core's thresholds (0.225 and 0.140 V) and ramp rate
+       (14.9 mV/us)
      - delay from the input crossing to the latch flipping, upper and lower
-     - Upper 215.6 and 211.1 ns, lower 161.7 and 159.4 ns, so both delays together move 6.8 ns against the
-       12 ns budget. The supply bench at ff gives a reading shift of 0.09 C.
+     - Upper 262.1 and 256.7 ns, lower 202.5 and 199.1 ns on the kept design, so both delays together move
+       8.8 ns against the 12 ns budget. The first cut, with input pairs at w=10u and four tail units, moved
+       6.8 ns at the bench's default thresholds of 0.32 and 0.15 V and 19 mV/us.
    * - DR8
      - startup at ff 70 C 1.08 V, and at ss 0 C 1.32 V
      - supply_us, enable_us
