@@ -273,7 +273,11 @@ ff happened to cancel it there. With them gone the extracted core reads 0.341 C 
 0.232 C on the schematic. Deleting every rail-to-rail coupling of the new extracted netlist at ss moves the
 period change only from -25.3 to -24.2 ns, while deleting every coupling gives -11.9 ns. The rest of the
 extracted sensitivity at ss is load on the comparators' own nodes, which makes their delays longer, and the
-delays follow the bias current in proportion.
+delays follow the bias current in proportion. The wiring on the two first-stage nodes (10.9 fF each, of which
+4.2 fF to the diode node, 2.0 fF to the tail and 3.3 fF to vss) carries 11 ns of it: deleting those
+capacitors alone gives -14.4 ns. Moving the first-stage buses 2 um from the diode's took the node only to
+10.5 fF, because most of it lies between the interleaved strips of the pair and the mirror, and the supply
+bench read 0.332 C at ss and 0.117 C at ff, so the buses were left where they were.
 
 The share of each term was taken from the schematic core at 27 C, with cap, V1, V2 and osc saved on a 10 ns step
 at 1.08 and 1.32 V. Each settled period splits into the rise from V2 to V1, the upper excursion above V1, the
