@@ -261,9 +261,11 @@ rerun on each copy at ff and 27 C. Rail-to-rail nets are the comparator outputs,
      -
      - 4.0 ns
 
-Nearly all of the extra sensitivity came through ich, the node between the charge copy and its switches. In the
-latch's middle channel ich ran on a track between charge_on_b and q, so each edge of the switch gates put a
-charge proportional to vdd onto ich, and the switch passed it on to cap. ich now has the bottom track to itself,
+Nearly all of the extra sensitivity came through ich, the node between the charge copy and its switches. The
+switch and its dump have their wells on ich, so their gates kick ich equally and oppositely. In the latch's
+middle channel ich ran on Metal2 for 17.7 um beside charge_on_b and 9.6 um beside q, which broke that balance
+by 5.3 fF net. At each lower turn ich fell by about 80 mV, and the ramp stalled while the 55 nA copy refilled
+it: 5.3 fF times the 0.24 V of supply range over 55 nA is 23 ns, against 22.7 ns measured. ich now has the bottom track to itself,
 with the static enable_b above it as a shield over its whole run, and the comparator's output bus runs 1.2 um
 above its tail bus instead of 0.5 um. The supply bench on the extracted core then reads 0.112 C at ff (from
 0.483 C) and 0.102 C at tt (from 0.205 C).
@@ -279,44 +281,54 @@ capacitors alone gives -14.4 ns. Moving the first-stage buses 2 um from the diod
 10.5 fF, because most of it lies between the interleaved strips of the pair and the mirror, and the supply
 bench read 0.332 C at ss and 0.117 C at ff, so the buses were left where they were.
 
-The share of each term was taken from the schematic core at 27 C, with cap, V1, V2 and osc saved on a 10 ns step
-at 1.08 and 1.32 V. Each settled period splits into the rise from V2 to V1, the upper excursion above V1, the
+The share of each term was taken from the supply bench's decks at 27 C, with cap, V1, V2 and osc saved on a
+10 ns step at 1.08 and 1.32 V, on the schematic and on the extracted core of the first layout. Each settled period splits into the rise from V2 to V1, the upper excursion above V1, the
 fall and the lower excursion below V2. The delay runs from cap crossing the threshold to the osc edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17
+   :widths: 30 17 17 17
 
    * - Change from 1.08 to 1.32 V
      - ff
      - ss
+     - ff, extracted, first layout
    * - period
      - +4.0 ns
      - -17.0 ns
+     - +23.0 ns
    * - rise, V2 to V1
      - +5.6 ns
      - +3.4 ns
+     - +11.6 ns
    * - upper excursion
      - -1.5 ns
      - -11.8 ns
+     - -3.4 ns
    * - fall, V1 to V2
      - -0.2 ns
+     - -0.6 ns
      - -0.6 ns
    * - lower excursion
      - +0.2 ns
      - -8.0 ns
+     - +15.4 ns
    * - upper delay to osc
      - -4.1 ns
      - -11.6 ns
+     - -6.2 ns
    * - lower delay to osc
      - -1.3 ns
      - -6.2 ns
+     - -1.7 ns
    * - V1 - V2
      - +0.066 %
      - +0.039 %
+     - +0.104 %
    * - rising and falling slope
      - -0.057 %, -0.052 %
      - +0.017 %, -0.018 %
+     - -0.097 %, -0.029 %
 
 The bias current rises 4.2 % over the supply range at ff (a pbias copy at fixed drain voltage, bias block
 alone), because the drain of xm2 follows vdd. That rise shortens both comparator delays and lifts V1 - V2, and
