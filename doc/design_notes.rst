@@ -281,9 +281,10 @@ capacitors alone gives -14.4 ns. Moving the first-stage buses 2 um from the diod
 10.5 fF, because most of it lies between the interleaved strips of the pair and the mirror, and the supply
 bench read 0.332 C at ss and 0.117 C at ff, so the buses were left where they were.
 
-The share of each term was taken from the supply bench's decks at 27 C, with cap, V1, V2 and osc saved on a
-10 ns step at 1.08 and 1.32 V, on the schematic and on the extracted core of the first layout. Each settled period splits into the rise from V2 to V1, the upper excursion above V1, the
-fall and the lower excursion below V2. The delay runs from cap crossing the threshold to the osc edge.
+The share of each term was taken from the supply bench's decks at 27 C, with cap, V1, V2 and osc saved on a 10 ns
+step at 1.08 and 1.32 V, on the schematic and on the extracted core of the first layout. Each settled period splits
+into the rise from V2 to V1, the upper excursion above V1, the fall and the lower excursion below V2. The delay
+runs from cap crossing the threshold to the osc edge.
 
 .. list-table::
    :header-rows: 1
