@@ -261,14 +261,14 @@ rerun on each copy at ff and 27 C. Rail-to-rail nets are the comparator outputs,
      -
      - 4.0 ns
 
-Nearly all of the extra sensitivity came through ich, the node between the charge copy and its switches. The
-switch and its dump have their wells on ich, so their gates kick ich equally and oppositely. In the latch's
-middle channel ich ran on Metal2 for 17.7 um beside charge_on_b and 9.6 um beside q, which broke that balance
-by 5.3 fF net. At each lower turn ich fell by about 80 mV, and the ramp stalled while the 55 nA copy refilled
-it: 5.3 fF times the 0.24 V of supply range over 55 nA is 23 ns, against 22.7 ns measured. ich now has the bottom track to itself,
-with the static enable_b above it as a shield over its whole run, and the comparator's output bus runs 1.2 um
-above its tail bus instead of 0.5 um. The supply bench on the extracted core then reads 0.112 C at ff (from
-0.483 C) and 0.102 C at tt (from 0.205 C).
+Nearly all of the extra sensitivity came through ich, the node between the charge copy and its switches. The switch
+and its dump have their wells on ich, so their gates kick ich equally and oppositely. In the latch's middle channel
+ich ran on Metal2 for 17.7 um beside charge_on_b and 9.6 um beside q, which broke that balance by 5.3 fF net. At
+each lower turn ich fell by about 80 mV, and the ramp stalled while the 55 nA copy refilled it: 5.3 fF times the
+0.24 V of supply range over 55 nA is 23 ns, against 22.7 ns measured. ich now has the bottom track to itself, with
+the static enable_b above it as a shield over its whole run, and the comparator's output bus runs 1.2 um above its
+tail bus instead of 0.5 um. The supply bench on the extracted core then reads 0.112 C at ff (from 0.483 C) and
+0.102 C at tt (from 0.205 C).
 
 At ss the old layout had hidden the schematic's own sensitivity, because the same couplings that added 0.4 C at
 ff happened to cancel it there. With them gone the extracted core reads 0.341 C at ss (0.088 C before), against
