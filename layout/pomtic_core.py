@@ -472,19 +472,19 @@ CHANNEL_TRACKS = ["idis", "damping", "nbias", "sink", "res", "output", "en", "ho
 CHANNEL_PORTS = ["idis", "nbias", "res", "en", "ich", "pbias", "vref", "sense"]
 
 
-def gated_transistor(d, cell, kind, w, l, x, y, gate="top", gate_x=None):
+def gated_transistor(drawing, cell, kind, w, l, x, y, gate="top", gate_x=None):
     """One ng=1 device with its active's lower left at (x, y) and a gate contact at gate_x, unextended strips."""
-    d.place(cell, d.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng="1"), x, y)
+    drawing.place(cell, drawing.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng="1"), x, y)
     left, right = x + 0.34, x + 0.34 + l
     gx = (left + right) / 2 if gate_x is None else gate_x
     neck_left, neck_right = (left, right) if l < 0.3 else (gx - 0.15, gx + 0.15)
     cy = y + w + 0.31 if gate == "top" else y - 0.31
     edge = y + w if gate == "top" else y
-    d.box(cell, "GatPoly", neck_left, min(edge, cy), neck_right, max(edge, cy))
-    d.box(cell, "GatPoly", gx - 0.15, cy - 0.15, gx + 0.15, cy + 0.15)
-    d.box(cell, "Cont", gx - 0.08, cy - 0.08, gx + 0.08, cy + 0.08)
+    drawing.box(cell, "GatPoly", neck_left, min(edge, cy), neck_right, max(edge, cy))
+    drawing.box(cell, "GatPoly", gx - 0.15, cy - 0.15, gx + 0.15, cy + 0.15)
+    drawing.box(cell, "Cont", gx - 0.08, cy - 0.08, gx + 0.08, cy + 0.08)
     pad = db.DBox(gx - 0.18, cy - 0.13, gx + 0.18, cy + 0.13)
-    cell.shapes(d.layer("Metal1")).insert(pad)
+    cell.shapes(drawing.layer("Metal1")).insert(pad)
     return {"s": db.DBox(x + 0.07, y, x + 0.23, y + w), "d": db.DBox(x + l + 0.45, y, x + l + 0.61, y + w),
             "g": pad, "gx": gx}
 
@@ -492,8 +492,8 @@ def gated_transistor(d, cell, kind, w, l, x, y, gate="top", gate_x=None):
 class Channel:
     """Metal2 tracks that metal1 drops from the devices above and below reach through a via."""
 
-    def __init__(self, d, cell, base):
-        self.d, self.cell = d, cell
+    def __init__(self, drawing, cell, base):
+        self.drawing, self.cell = drawing, cell
         self.y = {net: base + CHANNEL_PITCH * i for i, net in enumerate(CHANNEL_TRACKS)}
         self.span = {}
 
@@ -503,26 +503,27 @@ class Channel:
 
     def drop(self, net, x, y):
         track = self.y[net]
-        self.d.wire(self.cell, "Metal1", x, y, x, track, CHANNEL_DROP)
-        self.d.via(self.cell, x, track, "Metal1", "Metal2")
+        self.drawing.wire(self.cell, "Metal1", x, y, x, track, CHANNEL_DROP)
+        self.drawing.via(self.cell, x, track, "Metal1", "Metal2")
         self.reach(net, x)
 
     def draw(self):
         for net, (low, high) in self.span.items():
             y = self.y[net]
             high = max(high, low + 0.6)
-            self.d.box(self.cell, "Metal2", low - 0.145, y - CHANNEL_TRACK / 2, high + 0.145, y + CHANNEL_TRACK / 2)
+            half = CHANNEL_TRACK / 2
+            self.drawing.box(self.cell, "Metal2", low - 0.145, y - half, high + 0.145, y + half)
 
 
-def pads(d, cell, x, y, layers):
+def pads(drawing, cell, x, y, layers):
     """area pads on the middle levels of a via stack (M2.d, M3.d, M4.d)"""
     for layer in layers:
-        d.box(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        drawing.box(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def draw_v2i(d, cell):
-    box, wire, via = d.box, d.wire, d.via
-    ch = Channel(d, cell, 25.6)
+def draw_v2i(drawing, cell):
+    box, wire, via = drawing.box, drawing.wire, drawing.via
+    channel = Channel(drawing, cell, 25.6)
     ports = {}
 
     # rails
@@ -533,39 +534,39 @@ def draw_v2i(d, cell):
     box(cell, "Metal1", 0.3, vss_top[0], 136.0, vss_top[1])
     box(cell, "Metal1", 0.3, vss_bottom[0], 0.9, vss_top[1])
     box(cell, "Metal1", 1.5, vdd_rail[0], 136.0, vdd_rail[1])
-    tap = d.pcell("ptap1", w="1u", l="1u")
+    tap = drawing.pcell("ptap1", w="1u", l="1u")
     for x in [3.0 + 15.0 * k for k in range(15)]:
-        d.place(cell, tap, x, 11.6)
+        drawing.place(cell, tap, x, 11.6)
     for x in [2.0 + 14.0 * k for k in range(10)]:
-        d.place(cell, tap, x, 53.6)
-    well_tap = d.pcell("ntap1", w="1u", l="1u")
+        drawing.place(cell, tap, x, 53.6)
+    well_tap = drawing.pcell("ntap1", w="1u", l="1u")
     vss_low = 12.1
 
     # nulling resistor along the bottom, both contacts at the right end
-    d.place(cell, d.pcell("rppd", w="0.5u", l="240u", b=15), 243.0, 0.2, rotation=90)
-    wire(cell, "Metal1", 243.32, 10.65, 243.32, ch.y["zero"], CHANNEL_DROP)
-    via(cell, 243.32, ch.y["zero"], "Metal1", "Metal2")
-    ch.reach("zero", 243.32)
+    drawing.place(cell, drawing.pcell("rppd", w="0.5u", l="240u", b=15), 243.0, 0.2, rotation=90)
+    wire(cell, "Metal1", 243.32, 10.65, 243.32, channel.y["zero"], CHANNEL_DROP)
+    via(cell, 243.32, channel.y["zero"], "Metal1", "Metal2")
+    channel.reach("zero", 243.32)
     box(cell, "Metal1", 243.13, 0.22, 244.45, 0.68)
-    wire(cell, "Metal1", 244.3, 0.45, 244.3, ch.y["damping"], CHANNEL_DROP)
-    via(cell, 244.3, ch.y["damping"], "Metal1", "Metal2")
-    ch.reach("damping", 244.3)
+    wire(cell, "Metal1", 244.3, 0.45, 244.3, channel.y["damping"], CHANNEL_DROP)
+    via(cell, 244.3, channel.y["damping"], "Metal1", "Metal2")
+    channel.reach("damping", 244.3)
 
     # small nmos row, tops aligned under the channel
     top = 24.6
 
     def nmos(w, l, x, source=None, gate=None, drain=None):
-        t = gated_transistor(d, cell, "nmos", w, l, x, top - w, "top")
+        device = gated_transistor(drawing, cell, "nmos", w, l, x, top - w, "top")
         for key, net in (("s", source), ("d", drain)):
-            strip = t[key]
-            xc = strip.center().x
+            strip = device[key]
+            copy_x = strip.center().x
             if net == "vss":
-                wire(cell, "Metal1", xc, strip.top, xc, vss_low, CHANNEL_DROP)
+                wire(cell, "Metal1", copy_x, strip.top, copy_x, vss_low, CHANNEL_DROP)
             elif net:
-                ch.drop(net, xc, strip.top)
+                channel.drop(net, copy_x, strip.top)
         if gate:
-            ch.drop(gate, t["gx"], t["g"].top)
-        return t
+            channel.drop(gate, device["gx"], device["g"].top)
+        return device
 
     # the empty slot keeps the later devices and their channel drops where they were drawn
     x, placed = 2.5, []
@@ -581,55 +582,55 @@ def draw_v2i(d, cell):
     box(cell, "Metal1", replica_sink["d"].left, 24.1, replica_switch["s"].right, 24.4)
 
     # self-cascode loads, each pair on a common gate bar
-    xl = 42.5
+    load_x = 42.5
     hop = 63.13
     for kind_w, kind_l, dx in ((0.3, 60, 0.0), (3, 6, 62.0)):
-        low = d.pcell("nmos", w=f"{kind_w:g}u", l=f"{kind_l:g}u", ng="1")
-        d.place(cell, low, xl + dx, 20.4 - kind_w)
-        d.place(cell, low, xl + dx, 21.6)
-        box(cell, "GatPoly", xl + dx + 0.34, 20.4, xl + dx + 0.34 + kind_l, 21.6)
+        low = drawing.pcell("nmos", w=f"{kind_w:g}u", l=f"{kind_l:g}u", ng="1")
+        drawing.place(cell, low, load_x + dx, 20.4 - kind_w)
+        drawing.place(cell, low, load_x + dx, 21.6)
+        box(cell, "GatPoly", load_x + dx + 0.34, 20.4, load_x + dx + 0.34 + kind_l, 21.6)
     via(cell, hop, 21.0, "GatPoly", "Metal1")
-    via(cell, xl + 65.34, 21.0, "GatPoly", "Metal1")
-    box(cell, "Metal1", hop - 0.18, 20.87, xl + 68.61, 21.13)
-    box(cell, "Metal1", xl + 68.45, 20.4, xl + 68.61, 21.13)
-    box(cell, "Metal1", xl + 60.45, 20.1, xl + 62.23, 20.4)
-    box(cell, "Metal1", xl + 60.45, 21.6, xl + 62.23, 21.9)
-    box(cell, "Metal1", xl + 0.07, vss_low, xl + 0.23, 21.9)
+    via(cell, load_x + 65.34, 21.0, "GatPoly", "Metal1")
+    box(cell, "Metal1", hop - 0.18, 20.87, load_x + 68.61, 21.13)
+    box(cell, "Metal1", load_x + 68.45, 20.4, load_x + 68.61, 21.13)
+    box(cell, "Metal1", load_x + 60.45, 20.1, load_x + 62.23, 20.4)
+    box(cell, "Metal1", load_x + 60.45, 21.6, load_x + 62.23, 21.9)
+    box(cell, "Metal1", load_x + 0.07, vss_low, load_x + 0.23, 21.9)
     via(cell, hop, 21.0, "Metal1", "Metal2")
     wire(cell, "Metal2", hop, 21.0, hop, 22.6, 0.2)
     via(cell, hop, 22.6, "Metal1", "Metal2")
-    ch.drop("diode", hop, 22.6)
-    ch.drop("output", xl + 68.53, top)
+    channel.drop("diode", hop, 22.6)
+    channel.drop("output", load_x + 68.53, top)
 
     # discharge diode and copy on one gate bar
-    xd, width, length = 113.0, 3.5, 70.0
-    unit = d.pcell("nmos", w=f"{width:g}u", l=f"{length:g}u", ng="1")
-    d.place(cell, unit, xd, 18.4 - width)
-    d.place(cell, unit, xd, 19.6)
-    box(cell, "GatPoly", xd + 0.34, 18.4, xd + length + 0.34, 19.6)
-    sink = xd + length - 0.2
+    discharge_x, width, length = 113.0, 3.5, 70.0
+    unit = drawing.pcell("nmos", w=f"{width:g}u", l=f"{length:g}u", ng="1")
+    drawing.place(cell, unit, discharge_x, 18.4 - width)
+    drawing.place(cell, unit, discharge_x, 19.6)
+    box(cell, "GatPoly", discharge_x + 0.34, 18.4, discharge_x + length + 0.34, 19.6)
+    sink = discharge_x + length - 0.2
     via(cell, sink, 19.0, "GatPoly", "Metal1")
-    box(cell, "Metal1", sink - 0.18, 18.87, xd + length + 0.61, 19.13)
-    box(cell, "Metal1", xd + length + 0.45, 18.4, xd + length + 0.61, 19.13)
-    box(cell, "Metal1", xd + 0.07, vss_low, xd + 0.23, 19.6 + width)
+    box(cell, "Metal1", sink - 0.18, 18.87, discharge_x + length + 0.61, 19.13)
+    box(cell, "Metal1", discharge_x + length + 0.45, 18.4, discharge_x + length + 0.61, 19.13)
+    box(cell, "Metal1", discharge_x + 0.07, vss_low, discharge_x + 0.23, 19.6 + width)
     via(cell, sink, 19.0, "Metal1", "Metal2")
     wire(cell, "Metal2", sink, 19.0, sink, 25.0, 0.2)
     via(cell, sink, 25.0, "Metal1", "Metal2")
-    ch.drop("sink", sink, 25.0)
-    ch.drop("idis", xd + length + 0.53, 19.6 + width)
+    channel.drop("sink", sink, 25.0)
+    channel.drop("idis", discharge_x + length + 0.53, 19.6 + width)
 
     # small pmos row under the vdd rail
-    py = 50.6
+    pmos_y = 50.6
 
     def pmos(w, l, x, gate=None, drain=None, gate_x=None):
-        t = gated_transistor(d, cell, "pmos", w, l, x, py, "bottom", gate_x)
-        xs = t["s"].center().x
-        wire(cell, "Metal1", xs, py, xs, vdd_rail[0], CHANNEL_DROP)
+        device = gated_transistor(drawing, cell, "pmos", w, l, x, pmos_y, "bottom", gate_x)
+        xs = device["s"].center().x
+        wire(cell, "Metal1", xs, pmos_y, xs, vdd_rail[0], CHANNEL_DROP)
         if drain:
-            ch.drop(drain, t["d"].center().x, py)
+            channel.drop(drain, device["d"].center().x, pmos_y)
         if gate:
-            ch.drop(gate, t["gx"], t["g"].bottom)
-        return t
+            channel.drop(gate, device["gx"], device["g"].bottom)
+        return device
 
     pmos(0.5, 0.5, 2.5, "en", "enable_b")
     # gate contact in line with the en drop of the nmos below
@@ -639,20 +640,20 @@ def draw_v2i(d, cell):
     pmos(0.3, 8, 25.72, "hold", "hold_b")
     tail_source = pmos(1, 8, 35.4, "pbias", None)
     for x in (3.0, 15.0, 27.0, 39.0):
-        d.place(cell, well_tap, x, 52.0)
+        drawing.place(cell, well_tap, x, 52.0)
     box(cell, "NWell", 2.19, 50.29, 44.39, 53.24)
 
     # input pair in its own well on tail
     xa, xb = 46.6, 65.28
-    a = gated_transistor(d, cell, "pmos", 8, 16, xa, 42.3, "bottom")
-    b = gated_transistor(d, cell, "pmos", 8, 16, xb, 42.3, "bottom")
-    ch.drop("sense", a["gx"], a["g"].bottom)
-    ch.drop("diode", a["d"].center().x, 42.3)
-    ch.drop("vref", b["gx"], b["g"].bottom)
-    ch.drop("output", b["d"].center().x, 42.3)
-    d.place(cell, well_tap, 63.78, 42.3)
-    d.place(cell, well_tap, xa + 7.84, 50.7)
-    d.place(cell, well_tap, xb + 7.84, 50.7)
+    a = gated_transistor(drawing, cell, "pmos", 8, 16, xa, 42.3, "bottom")
+    b = gated_transistor(drawing, cell, "pmos", 8, 16, xb, 42.3, "bottom")
+    channel.drop("sense", a["gx"], a["g"].bottom)
+    channel.drop("diode", a["d"].center().x, 42.3)
+    channel.drop("vref", b["gx"], b["g"].bottom)
+    channel.drop("output", b["d"].center().x, 42.3)
+    drawing.place(cell, well_tap, 63.78, 42.3)
+    drawing.place(cell, well_tap, xa + 7.84, 50.7)
+    drawing.place(cell, well_tap, xb + 7.84, 50.7)
     box(cell, "Metal1", tail_source["d"].left, 50.9, xb + 8.84, 51.5)
     for strip in (a["s"], b["s"]):
         box(cell, "Metal1", strip.left, strip.top - 0.1, strip.right, 51.5)
@@ -660,85 +661,85 @@ def draw_v2i(d, cell):
     box(cell, "NWell", 46.29, 41.99, 82.27, 51.94)
 
     # copy array, one row per device at equal pitch
-    xc, y0, pitch = 84.4, 35.7, 1.2
+    copy_x, y0, pitch = 84.4, 35.7, 1.2
     rows = ["dummy", "replica", "replica", "res", "sink", "res", "replica", "ich", "res", "res", "res",
             "replica", "replica", "dummy"]
     buses = {"res": 49.3, "replica": 49.9, "ich": 50.5, "sink": 51.1}
-    gate_bus = xc + 24.34
+    gate_bus = copy_x + 24.34
     reached = {}
     for i, net in enumerate(rows):
         y = y0 + pitch * i
-        t = gated_transistor(d, cell, "pmos", 0.3, 48, xc, y, "bottom")
+        device = gated_transistor(drawing, cell, "pmos", 0.3, 48, copy_x, y, "bottom")
         if net == "dummy":
-            box(cell, "Metal1", xc + 0.07, y - 0.41, xc + 48.61, y - 0.21)
-            box(cell, "Metal1", xc + 48.45, y - 0.41, xc + 48.61, y)
+            box(cell, "Metal1", copy_x + 0.07, y - 0.41, copy_x + 48.61, y - 0.21)
+            box(cell, "Metal1", copy_x + 48.45, y - 0.41, copy_x + 48.61, y)
             continue
         if net == "replica":
-            box(cell, "Metal1", gate_bus - 0.18, y - 0.41, xc + 48.61, y - 0.21)
-            box(cell, "Metal1", xc + 48.45, y - 0.41, xc + 48.61, y)
+            box(cell, "Metal1", gate_bus - 0.18, y - 0.41, copy_x + 48.61, y - 0.21)
+            box(cell, "Metal1", copy_x + 48.45, y - 0.41, copy_x + 48.61, y)
         else:
-            via(cell, gate_bus, t["g"].center().y, "Metal1", "Metal2")
-            reached["gate"] = max(reached.get("gate", 0), t["g"].center().y)
-        bx = xc + buses[net]
-        box(cell, "Metal1", xc + 48.45, y, bx + 0.145, y + 0.3)
+            via(cell, gate_bus, device["g"].center().y, "Metal1", "Metal2")
+            reached["gate"] = max(reached.get("gate", 0), device["g"].center().y)
+        bx = copy_x + buses[net]
+        box(cell, "Metal1", copy_x + 48.45, y, bx + 0.145, y + 0.3)
         via(cell, bx, y + 0.15, "Metal1", "Metal2")
         reached[net] = max(reached.get(net, 0), y + 0.15)
     bottom = 34.95
     for net, top_y in reached.items():
-        bx = gate_bus if net == "gate" else xc + buses[net]
+        bx = gate_bus if net == "gate" else copy_x + buses[net]
         wire(cell, "Metal2", bx, bottom, bx, top_y, 0.2)
         via(cell, bx, bottom, "Metal1", "Metal2")
-        ch.drop(net, bx, bottom)
-    box(cell, "Metal1", xc + 0.07, y0 - 0.41, xc + 0.23, vdd_rail[1])
+        channel.drop(net, bx, bottom)
+    box(cell, "Metal1", copy_x + 0.07, y0 - 0.41, copy_x + 0.23, vdd_rail[1])
     for x in (2.0, 14.0, 26.0, 38.0, 44.0):
-        d.place(cell, well_tap, xc + x, 52.0)
-    box(cell, "NWell", xc - 0.31, y0 - 0.31, xc + 48.99, 53.24)
+        drawing.place(cell, well_tap, copy_x + x, 52.0)
+    box(cell, "NWell", copy_x - 0.31, y0 - 0.31, copy_x + 48.99, 53.24)
     # one implant over the array, the gaps between rows are under pSD.b
-    box(cell, "pSD", xc - 0.18, y0 - 0.3, xc + 48.86, y0 + pitch * 13 + 0.6)
+    box(cell, "pSD", copy_x - 0.18, y0 - 0.3, copy_x + 48.86, y0 + pitch * 13 + 0.6)
 
     # miller capacitor, top plate on gate
-    miller = d.pcell("cmim", w="38.7u", l="38.7u")
-    d.place(cell, miller, 168.0, 14.6)
-    gy = ch.y["gate"]
+    miller = drawing.pcell("cmim", w="38.7u", l="38.7u")
+    drawing.place(cell, miller, 168.0, 14.6)
+    gy = channel.y["gate"]
     box(cell, "TopMetal1", 164.18, gy - 0.82, 168.95, gy + 0.82)
     via(cell, 165.0, gy, "Metal5", "TopMetal1")
     via(cell, 165.0, gy, "Metal2", "Metal5")
-    pads(d, cell, 165.0, gy, ["Metal3", "Metal4"])
-    ch.reach("gate", 165.0)
-    zy = ch.y["zero"]
+    pads(drawing, cell, 165.0, gy, ["Metal3", "Metal4"])
+    channel.reach("gate", 165.0)
+    zy = channel.y["zero"]
     box(cell, "Metal5", 166.4, zy - 0.3, 167.5, zy + 0.3)
     via(cell, 166.7, zy, "Metal2", "Metal5")
-    pads(d, cell, 166.7, zy, ["Metal3", "Metal4"])
-    ch.reach("zero", 166.7)
+    pads(drawing, cell, 166.7, zy, ["Metal3", "Metal4"])
+    channel.reach("zero", 166.7)
 
     # timer capacitor, top plate on hold
-    timer = d.pcell("cmim", w="20u", l="20u")
-    d.place(cell, timer, 219.0, 14.0)
-    hy = ch.y["hold"]
+    timer = drawing.pcell("cmim", w="20u", l="20u")
+    drawing.place(cell, timer, 219.0, 14.0)
+    hy = channel.y["hold"]
     box(cell, "TopMetal1", 215.68, hy - 0.82, 220.05, hy + 0.82)
     via(cell, 216.5, hy, "Metal5", "TopMetal1")
     via(cell, 216.5, hy, "Metal2", "Metal5")
-    pads(d, cell, 216.5, hy, ["Metal3", "Metal4"])
-    ch.reach("hold", 216.5)
+    pads(drawing, cell, 216.5, hy, ["Metal3", "Metal4"])
+    channel.reach("hold", 216.5)
     box(cell, "Metal5", 220.0, 11.8, 221.0, 13.5)
     via(cell, 220.5, vss_low, "Metal1", "Metal5")
-    pads(d, cell, 220.5, vss_low, ["Metal2", "Metal3", "Metal4"])
+    pads(drawing, cell, 220.5, vss_low, ["Metal2", "Metal3", "Metal4"])
 
     # port pads on the left edge
     for net in CHANNEL_PORTS:
-        y = ch.y[net]
-        ch.reach(net, 0.3)
+        y = channel.y[net]
+        channel.reach(net, 0.3)
         via(cell, 0.3, y, "Metal2", "Metal3")
         ports[net] = db.DBox(0.0, y - 0.3, 0.6, y + 0.3)
     via(cell, 0.6, vss_low, "Metal1", "Metal3")
-    pads(d, cell, 0.6, vss_low, ["Metal2"])
+    pads(drawing, cell, 0.6, vss_low, ["Metal2"])
     ports["vss"] = db.DBox(0.0, vss_bottom[0], 0.9, vss_bottom[1])
     via(cell, 1.8, 52.5, "Metal1", "Metal3")
-    pads(d, cell, 1.8, 52.5, ["Metal2"])
+    pads(drawing, cell, 1.8, 52.5, ["Metal2"])
     ports["vdd"] = db.DBox(0.0, vdd_rail[0], 2.1, vdd_rail[1])
     for pad in ports.values():
-        cell.shapes(d.layer("Metal3")).insert(pad)
-    ch.draw()
+        cell.shapes(drawing.layer("Metal3")).insert(pad)
+    channel.draw()
     return ports
 
 
