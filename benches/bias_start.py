@@ -1,4 +1,5 @@
-"""Time for the bias line, V1, V2 and the resistor voltage (so I in R) to settle after the supply ramp."""
+"""Time for the bias line, V1, V2 and the resistor voltage (so I in R) to settle after the supply ramp of
+benches/bias_start.sp, and the overshoot of the resistor voltage."""
 
 import os
 import sys
@@ -7,27 +8,39 @@ from pathlib import Path
 import measure
 
 SUPPLY_RAMP = 1e-6
-SIGNALS = {"bias": "bias.txt", "v1": "upper.txt", "v2": "lower.txt", "resistor": "resistor.txt"}
+NODES = {"nbias": "bias.txt", "v1": "upper.txt", "v2": "lower.txt", "res": "resistor.txt"}
+# the comparators kick these nodes at every edge, so each one's final state is its mean and ripple over the last
+# two periods, which the run starts after three whole periods
+FINAL_PERIODS = 2
+EARLIER_PERIODS = 3
+
+
+def final_window(edges):
+    needed = EARLIER_PERIODS + FINAL_PERIODS + 1
+    if len(edges) < needed:
+        raise measure.MeasureError(f"{len(edges)} rising edges of osc, {needed} needed; run longer")
+    return edges[-FINAL_PERIODS - 1], edges[-1]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     times, values = measure.read_wrdata(folder / "osc.txt")
-    edges = measure.rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2)
-    # the comparators kick these nodes at every edge, so the last two periods give the final envelope
-    final = edges[-1] - 2 * measure.settled_period(edges, count=2)
+    start, end = final_window(measure.rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2))
     settled = {}
-    for name, file in SIGNALS.items():
+    for name, file in NODES.items():
         times, values = measure.read_wrdata(folder / file)
-        settled[name] = measure.settle_into_envelope(times, values, final) - SUPPLY_RAMP
-        last = [value for time, value in zip(times, values) if time >= final]
+        result = measure.settling(times, values, start, end)
+        settled[name] = result.time - SUPPLY_RAMP
         print(f"settle_{name}_us = {settled[name] * 1e6:.3f}")
-        print(f"ripple_{name}_pct = {(max(last) - min(last)) / (sum(last) / len(last)) * 100:.3f}")
+        print(f"ripple_{name}_pct = {result.ripple / abs(result.mean) * 100:.3f}")
+        if name == "res":
+            after = [value for time, value in zip(times, values) if time >= SUPPLY_RAMP]
+            print(f"res_overshoot_pct = {measure.overshoot_pct(after, result.mean):.2f}")
     print(f"settle_us = {max(settled.values()) * 1e6:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         sys.exit(f"bias_start: {error}")

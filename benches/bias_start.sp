@@ -7,7 +7,7 @@ pomtic bias start-up
 vsupply vdd 0 pwl(0 0 1u 0 2u {vdd})
 renable vdd en 10k
 
-.tran 50n 120u
+.tran 50n 200u
 .control
 save v(xcore.nbias) v(xcore.v1) v(xcore.v2) v(xcore.res) v(osc)
 run

@@ -1,6 +1,7 @@
 """Period, trim and supply figures from simulated oscillator waveforms."""
 
 import math
+from typing import NamedTuple
 
 
 class MeasureError(ValueError):
@@ -113,15 +114,43 @@ def settle_time(times, values, tolerance=0.01, tail=10):
     return times[outside[-1] + 1]
 
 
-def settle_into_envelope(times, values, start, tolerance=0.01):
-    """Time after which the signal stays within the envelope that it keeps from start to the end, widened by
-    tolerance of its mean there. A ripple that belongs to the final periodic state then counts as settled."""
-    final = [value for time, value in zip(times, values) if time >= start]
-    if len(final) < 2 or start <= times[0]:
-        raise MeasureError("the final stretch must lie inside the run and hold two samples")
-    mean = sum(final) / len(final)
+class Settling(NamedTuple):
+    time: float
+    mean: float
+    ripple: float
+
+
+def settling(times, values, start, end, tolerance=0.01):
+    """Settling of a signal that ends in a periodic ripple. Its final state is its time-weighted mean and its peak
+    to peak ripple from start to end, and it has settled once it stays within tolerance of that mean, widened by
+    half the ripple, up to end."""
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    if not times[0] < start < end <= times[-1]:
+        raise MeasureError("the final window must lie inside the run")
+    window = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(window) < 2:
+        raise MeasureError("the final window holds fewer than two samples")
+    area = sum((later - earlier) * (first + second) / 2
+               for (earlier, first), (later, second) in zip(window, window[1:]))
+    mean = area / (window[-1][0] - window[0][0])
     if mean == 0:
         raise MeasureError("the final mean is zero, so a relative band has no width")
-    low, high = min(final) - tolerance * abs(mean), max(final) + tolerance * abs(mean)
-    outside = [index for index, value in enumerate(values) if not low <= value <= high]
-    return times[outside[-1] + 1] if outside else times[0]
+    ripple = max(value for _, value in window) - min(value for _, value in window)
+    band = tolerance * abs(mean) + ripple / 2
+    outside = [index for index, (time, value) in enumerate(zip(times, values))
+               if time <= end and abs(value - mean) > band]
+    if not outside:
+        return Settling(times[0], mean, ripple)
+    if times[outside[-1]] >= start:
+        raise MeasureError("the signal leaves its band inside the final window")
+    return Settling(times[outside[-1] + 1], mean, ripple)
+
+
+def overshoot_pct(values, final):
+    """Peak of the signal above its final value, in percent of that value."""
+    if not values:
+        raise MeasureError("no samples")
+    if final <= 0:
+        raise MeasureError("the final value must be positive")
+    return (max(values) / final - 1) * 100

@@ -154,20 +154,56 @@ def test_settle_time_refuses_a_signal_still_moving():
         measure.settle_time(times, [0.0] * 50)
 
 
-def test_settle_into_envelope_keeps_the_final_ripple():
+def decay(times, start, ripple, height=0.5):
+    """Zero, then a step to 1.0 at start that comes down from 1 + height, with a sine ripple of the given peak to
+    peak size and a period of 1."""
+    return [(0.0 if time < start else 1.0 + height * math.exp(start - time))
+            + ripple / 2 * math.sin(2 * math.pi * time) for time in times]
+
+
+def test_settling_of_a_step():
     times = [0.01 * index for index in range(3001)]
-    step = [(1.0 if time >= 5.0 else 0.0) + 0.03 * math.sin(2 * math.pi * time) for time in times]
-    assert measure.settle_into_envelope(times, step, 20.0) == pytest.approx(5.0, abs=0.011)
-    decay = [1.0 - math.exp(-time) + 0.03 * math.sin(2 * math.pi * time) for time in times]
-    # inside the ripple envelope widened by 1 % once exp(-t) is below 0.01, at about 4.6
-    assert 3.5 < measure.settle_into_envelope(times, decay, 20.0) < 4.7
-    falling = [1.0 + math.exp(-time) + 0.03 * math.sin(2 * math.pi * time) for time in times]
-    assert 3.5 < measure.settle_into_envelope(times, falling, 20.0) < 4.7
+    result = measure.settling(times, decay(times, 2.0, 0.0), 20.0, 30.0)
+    # within 1 % once 0.5 exp(2 - t) is 0.01, at t = 2 + ln 50
+    assert result.time == pytest.approx(2.0 + math.log(50), abs=0.02)
+    assert result.mean == pytest.approx(1.0, abs=1e-6)
+    assert result.ripple == pytest.approx(0.0, abs=1e-6)
+    from_below = measure.settling(times, decay(times, 2.0, 0.0, height=-0.5), 20.0, 30.0)
+    assert from_below.time == pytest.approx(2.0 + math.log(50), abs=0.02)
+    halved = [value / 2 for value in decay(times, 2.0, 0.0)]
+    assert measure.settling(times, halved, 20.0, 30.0).time == pytest.approx(2.0 + math.log(50), abs=0.02)
 
 
-def test_settle_into_envelope_refuses_a_bad_window():
+def test_settling_widens_the_band_by_half_the_ripple():
+    times = [0.01 * index for index in range(3001)]
+    result = measure.settling(times, decay(times, 2.0, 0.04), 20.0, 30.0)
+    assert result.ripple == pytest.approx(0.04, rel=0.01)
+    assert result.mean == pytest.approx(1.0, abs=1e-4)
+    # the band is 1 % + 0.02, which 0.5 exp(2 - t) + 0.02 sin(2 pi t) leaves for the last time just after the
+    # ripple peak at t = 5.25; a 2 % band ends at 4.5 and a band without the ripple at 5.9
+    assert 5.35 < result.time < 5.45
+
+
+def test_settling_refuses_a_bad_window_or_signal():
     times = [float(index) for index in range(10)]
     with pytest.raises(measure.MeasureError):
-        measure.settle_into_envelope(times, [1.0] * 10, 20.0)
+        measure.settling(times, [1.0] * 10, 5.0, 20.0)
     with pytest.raises(measure.MeasureError):
-        measure.settle_into_envelope(times, [0.0] * 10, 5.0)
+        measure.settling(times, [1.0] * 10, 0.0, 5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(times, [0.0] * 10, 5.0, 9.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(times, [1.0] * 9, 5.0, 9.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(times, [1.0] * 10, 5.2, 5.8)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(times, [1.0] * 8 + [1.5, 1.0], 5.0, 9.0)
+
+
+def test_overshoot_pct():
+    assert measure.overshoot_pct([0.0, 0.5, 0.6, 0.5], 0.5) == pytest.approx(20.0)
+    assert measure.overshoot_pct([0.0, 0.45, 0.5], 0.5) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct([], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct([0.1], 0.0)
