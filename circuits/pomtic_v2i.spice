@@ -42,19 +42,23 @@ xsink_diode sink sink vss vss sg13_lv_nmos w=3.5u l=70u $ weak inversion, satura
 xdischarge idis sink vss vss sg13_lv_nmos w=3.5u l=70u
 
 * preset timer
+* the timer runs from pbias, which the bias start-up kick pulls low, so the window closes 0.3 to 0.6 us after an
+* enable edge and about 0.9 us after a supply ramp, while nbias is still well above its settled value
 xtimer hold pbias vdd vdd sg13_lv_pmos w=0.3u l=8u
-xtimer_cap hold vss cap_cmim w=20u l=20u $ 0.6 pF, preset window of 2 us at tt
+xtimer_cap hold vss cap_cmim w=20u l=20u $ 0.6 pF
 xtimer_reset hold enable_b vss vss sg13_lv_nmos w=0.5u l=0.5u
 xhold_n hold_b hold vss vss sg13_lv_nmos w=0.3u l=8u $ long, hold ramps slowly through the threshold
 xhold_p hold_b hold vdd vdd sg13_lv_pmos w=0.3u l=8u
 
 * replica
+* with nbias still high the replica pulls the gate below its working level, which charges the miller capacitor
+* quickly at ss and adds to the overshoot of res at ff
 xreplica1 replica replica vdd vdd sg13_lv_pmos w=0.3u l=48u $ same five units as the pass device
 xreplica2 replica replica vdd vdd sg13_lv_pmos w=0.3u l=48u
 xreplica3 replica replica vdd vdd sg13_lv_pmos w=0.3u l=48u
 xreplica4 replica replica vdd vdd sg13_lv_pmos w=0.3u l=48u
 xreplica5 replica replica vdd vdd sg13_lv_pmos w=0.3u l=48u
-xreplica_sink replica_tail nbias vss vss sg13_lv_nmos w=2.5u l=8u $ 250 nA
+xreplica_sink replica_tail nbias vss vss sg13_lv_nmos w=2.5u l=8u $ 250 nA once nbias settles
 xreplica_switch replica hold_b replica_tail vss sg13_lv_nmos w=0.5u l=0.5u
 xpreset gate hold_b replica vss sg13_lv_nmos w=0.3u l=2u
 
