@@ -201,8 +201,12 @@ Core
 The comparator inputs kick V1, V2 and the bias lines at every edge of the oscillator, and the kick held them
 outside 1 % of their final values, so a plain settling test never passed. The core now holds 0.6 pF of cap_cmim
 on V1 and on V2 and 0.3 pF on each bias line, which leaves a ripple of about 1 % of each node in the periodic
-steady state. The bias_start bench therefore takes each node's final envelope over the last two periods,
-widened by 1 % of its mean, as the final state, and prints the ripple beside the settling time.
+steady state. The bias_start bench first took each node's final envelope over the last two periods, widened by
+1 % of its mean, as the final state. That band was looser than the row's 1 %: at ss on the schematic it read
+14.7 us while a plain 1 % band around V2's final mean gave 17.5 us, because V2 carries 1.6 % of ripple there.
+The bench now takes each node's time-weighted mean over the last two periods, after at least three whole
+periods, and counts the node as settled once it stays within 1 % of that mean plus half of its own peak-to-peak
+ripple. It prints the ripple and the settling time of each node, and the peak of res over its settled mean.
 
 Simulation settings
 -------------------
