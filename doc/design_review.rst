@@ -136,6 +136,16 @@ names what has been run so far.
        design notes, with the compensations of the comparator delay that were tried and not kept.
      - Supply bench on the extracted core at every corner and at the crossings (table below). Run. The
        project's target of 0.15 C is met at tt and ff and missed at ss (see Design targets).
+   * - R4
+     - medium
+     - bias_start judged each node against its own range over the last two periods widened by 1 %, which is
+       looser than the row's 1 %. At ss on the schematic it read 14.7 us where a plain 1 % band around V2's
+       final mean gives 17.5 us against the 20 us limit.
+     - Each node is judged against its own time-weighted final mean with a band of 1 % plus half of its
+       measured ripple, after at least three whole periods, and the bench prints each node's ripple and
+       settling time.
+     - bias_start at every corner on the extracted core, and tests/test_bias_start.py with a known start-up,
+       a short run, a missing and a garbled node. Run.
    * - R5
      - medium
      - The reading follows vref at about 0.56 C per mV at tt, so a bow or a supply dependence of the SoC's
