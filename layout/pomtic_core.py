@@ -533,7 +533,7 @@ def draw_v2i(drawing, cell):
     box(cell, "Metal1", 0.3, vss_bottom[0], 222.0, vss_bottom[1])
     box(cell, "Metal1", 0.3, vss_top[0], 136.0, vss_top[1])
     box(cell, "Metal1", 0.3, vss_bottom[0], 0.9, vss_top[1])
-    box(cell, "Metal1", 1.5, vdd_rail[0], 136.0, vdd_rail[1])
+    box(cell, "Metal1", 1.5, vdd_rail[0], 156.0, vdd_rail[1])
     tap = drawing.pcell("ptap1", w="1u", l="1u")
     for x in [3.0 + 15.0 * k for k in range(15)]:
         drawing.place(cell, tap, x, 11.6)
@@ -542,13 +542,13 @@ def draw_v2i(drawing, cell):
     well_tap = drawing.pcell("ntap1", w="1u", l="1u")
     vss_low = 12.1
 
-    # nulling resistor along the bottom, both contacts at the right end
-    drawing.place(cell, drawing.pcell("rppd", w="0.5u", l="240u", b=15), 243.0, 0.2, rotation=90)
-    wire(cell, "Metal1", 243.32, 10.65, 243.32, channel.y["zero"], CHANNEL_DROP)
-    via(cell, 243.32, channel.y["zero"], "Metal1", "Metal2")
-    channel.reach("zero", 243.32)
-    box(cell, "Metal1", 243.13, 0.22, 244.45, 0.68)
-    wire(cell, "Metal1", 244.3, 0.45, 244.3, channel.y["damping"], CHANNEL_DROP)
+    # nulling resistor along the bottom, both contacts at the right end, its top 0.3 um under the ties
+    drawing.place(cell, drawing.pcell("rppd", w="0.6u", l="240u", b=15), 243.0, -1.4, rotation=90)
+    wire(cell, "Metal1", 243.36, 10.6, 243.36, channel.y["zero"], CHANNEL_DROP)
+    via(cell, 243.36, channel.y["zero"], "Metal1", "Metal2")
+    channel.reach("zero", 243.36)
+    box(cell, "Metal1", 243.13, -1.38, 244.45, -0.82)
+    wire(cell, "Metal1", 244.3, -1.1, 244.3, channel.y["damping"], CHANNEL_DROP)
     via(cell, 244.3, channel.y["damping"], "Metal1", "Metal2")
     channel.reach("damping", 244.3)
 
@@ -573,7 +573,7 @@ def draw_v2i(drawing, cell):
     for w, l, source, gate, drain in ((0.5, 0.5, "vss", "en", "enable_b"), (0.5, 0.5, "output", "en", "gate"),
                                       (0.5, 0.5, "res", "en", "damping"), (0.5, 0.5, "vss", "enable_b", "hold"),
                                       (None, 4, None, None, None), (0.3, 8, "vss", "hold", "hold_b"),
-                                      (0.3, 2, "replica", "hold_b", "gate"), (2.5, 8, "vss", "nbias", None),
+                                      (0.3, 2, "replica", "hold_b", "gate"), (1.4, 8, "vss", "nbias", None),
                                       (0.5, 0.5, None, "hold_b", "replica")):
         if w:
             placed.append(nmos(w, l, x, source, gate, drain))
@@ -622,10 +622,11 @@ def draw_v2i(drawing, cell):
     # small pmos row under the vdd rail
     pmos_y = 50.6
 
-    def pmos(w, l, x, gate=None, drain=None, gate_x=None):
-        device = gated_transistor(drawing, cell, "pmos", w, l, x, pmos_y, "bottom", gate_x)
+    def pmos(w, l, x, gate=None, drain=None, gate_x=None, source="vdd", side="bottom"):
+        device = gated_transistor(drawing, cell, "pmos", w, l, x, pmos_y, side, gate_x)
         xs = device["s"].center().x
-        wire(cell, "Metal1", xs, pmos_y, xs, vdd_rail[0], CHANNEL_DROP)
+        if source == "vdd":
+            wire(cell, "Metal1", xs, pmos_y, xs, vdd_rail[0], CHANNEL_DROP)
         if drain:
             channel.drop(drain, device["d"].center().x, pmos_y)
         if gate:
@@ -636,10 +637,20 @@ def draw_v2i(drawing, cell):
     # gate contact in line with the en drop of the nmos below
     pmos(0.3, 4, 4.68, "en", "gate", gate_x=7.45)
     pmos(0.3, 4, 10.36, "en", "zero")
-    pmos(0.3, 8, 16.04, "pbias", "hold")
-    pmos(0.3, 8, 25.72, "hold", "hold_b")
-    tail_source = pmos(1, 8, 35.4, "pbias", None)
-    for x in (3.0, 15.0, 27.0, 39.0):
+    pmos(0.3, 8, 16.04, "hold", "hold_b")
+    # degenerated tail, the triode device's gate up to the vss rail and its drain under the row to the tail
+    degenerate = pmos(0.3, 2, 25.72, side="top")
+    gx, gy = degenerate["gx"], degenerate["g"].center().y
+    via(cell, gx, gy, "Metal1", "Metal2")
+    wire(cell, "Metal2", gx, gy, gx, vss_top[0] + 0.3, 0.2)
+    via(cell, gx, vss_top[0] + 0.3, "Metal1", "Metal2")
+    tail_source = pmos(1.1, 8, 35.4, "pbias", None, source=None)
+    link_y = pmos_y - 0.9
+    for strip in (degenerate["d"], tail_source["s"]):
+        wire(cell, "Metal1", strip.center().x, pmos_y, strip.center().x, link_y, CHANNEL_DROP)
+    wire(cell, "Metal1", degenerate["d"].center().x, link_y, tail_source["s"].center().x, link_y, 0.2)
+    # the last tie clears the wider tail's implant
+    for x in (3.0, 15.0, 27.0, 32.0):
         drawing.place(cell, well_tap, x, 52.0)
     box(cell, "NWell", 2.19, 50.29, 44.39, 53.24)
 
@@ -659,6 +670,13 @@ def draw_v2i(drawing, cell):
         box(cell, "Metal1", strip.left, strip.top - 0.1, strip.right, 51.5)
     box(cell, "Metal1", 64.2, 43.0, 64.36, 51.0)
     box(cell, "NWell", 46.29, 41.99, 82.27, 51.94)
+
+    # timer beside the copy array, on the vdd rail's extension
+    timer_x = 138.0
+    pmos(0.3, 16, timer_x, "pbias", "hold")
+    for x in (timer_x + 1.0, timer_x + 14.0):
+        drawing.place(cell, well_tap, x, 52.0)
+    box(cell, "NWell", timer_x - 0.31, 50.29, timer_x + 16.99, 53.24)
 
     # copy array, one row per device at equal pitch
     copy_x, y0, pitch = 84.4, 35.7, 1.2
