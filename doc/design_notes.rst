@@ -142,6 +142,19 @@ ramp but not the enable edge, because the timer's window closes before the ampli
 copy are now w=3.5u l=70u at the same W/L. Their mismatch rises from 0.48 % to 0.64 % of idis in a 200-sample
 DC run at tt, and the first period is then within 0.03 % of the settled one.
 
+The preset window first closed 0.3 to 0.6 us after en, inside the bias start-up kick, because the timer runs
+from pbias and the kick holds pbias low. While pbias was low the amplifier's tail ran at 12 to 30 times its
+100 nA, and the replica preset the pass gate from a kicked nbias, so res overshot its settled value by 14.8 % at
+tt and 19.4 % at ff after a supply ramp (bias_start on the extracted core). Removing the replica and the timer
+changed little at tt but put bias_start at ss at 20.05 us on the schematic, and a start-up current for the
+amplifier that the kick does not move left the Miller capacitor to relax through the nulling resistor, which
+put the first valid edge at ss beyond 50 us. The kept fix puts the tail's source on a PMOS in triode (about
+70 kOhm at the settled current) and widens the tail to 1.1u, so its peak current in the kick is about a third
+lower, lengthens the timer to l=16u, so the window closes 1.0 to 3.8 us after en and 2.3 to 3.7 us after a
+supply ramp, narrows the replica sink to w=1.4u and widens the nulling resistor to 1.7 MOhm. res then overshoots
+by 4.1, 0.5 and 8.8 % at tt, ss and ff. Start-up from the supply at ss is 0.2 us slower, bias_start at ss
+0.8 us slower and the phase margin at ff 0.8 degrees lower, at 68 degrees.
+
 A replica built as one 3u device did not match the 0.3u pass units because of the narrow-width effect. It is
 now built from the same five units.
 

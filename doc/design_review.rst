@@ -28,8 +28,8 @@ names what has been run so far.
      - high
      - Shunt compensation of the OTA against the resistor line slews through the pass device's whole gate
        swing on a small current, so the first edge at ss comes after 50 us.
-     - Miller compensation with a 2 MOhm nulling resistor from the pass gate to the resistor node, and a
-       replica that presets the pass gate while en rises.
+     - Miller compensation with a nulling resistor (now 1.7 MOhm) from the pass gate to the resistor node, and a
+       replica that presets the pass gate while en rises. R3 records where the preset fell short.
      - Loop bench at ss with R as its 16 units, startup.enable_us at ss, and bias_start with I in R. Run.
    * - DR3
      - high
@@ -136,6 +136,19 @@ names what has been run so far.
        design notes, with the compensations of the comparator delay that were tried and not kept.
      - Supply bench on the extracted core at every corner and at the crossings (table below). Run. The
        project's target of 0.15 C is met at tt and ff and missed at ss (see Design targets).
+   * - R3
+     - high
+     - The converter's preset window closed inside the bias start-up kick (0.3 to 0.6 us after en, not the
+       2 us of its comment), because the timer runs from pbias, which the kick holds low. The replica then
+       preset the pass gate from a kicked nbias, the amplifier's tail ran at several times its current, and res
+       overshot its settled value by 14.8 % at tt and 19.4 % at ff after a supply ramp (extracted core). Start-up
+       passed on the amplifier's own recovery.
+     - The amplifier's tail sits on a PMOS in triode, which cuts its current during the kick by about a third,
+       the timer is twice as long, so the window closes 1.0 to 3.8 us after en, and the replica sink is narrower,
+       so it presets the gate less deep. The nulling resistor is 1.7 MOhm. A preset from a settled nbias, as the
+       plan describes, needs a bias start-up that does not overshoot, which was not built.
+     - bias_start prints res_overshoot_pct at every corner (4.07, 0.46 and 8.79 % at tt, ss and ff on the
+       extracted core), with startup and loop. Run.
    * - R4
      - medium
      - bias_start judged each node against its own range over the last two periods widened by 1 %, which is
