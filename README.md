@@ -180,7 +180,7 @@ fault reruns the model bench at every corner.
 ## Use
 
     make sim CORNER=tt TEMP=27    # whole sensor with pomtic_ctrl in ngspice: prints the period and the count
-    make test                     # measurement tests, then signoff run on signoff/pomtic.toml, then signoff/pending
+    make test                     # measurement tests, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make sweep CORNER=ff` reports the error after the two-point fit at 10 and 60 C over 0 to 70 C, and `make mc`
 runs the period under fixed-seed mismatch at 27 C with 200 samples. `make layout` draws the core and runs DRC,
@@ -188,12 +188,13 @@ LVS and layout/rules.py, `make pex` extracts the core and runs the whole sensor 
 `make crossings` runs the crossing table of the design review, and `make picture` redraws
 doc/pomtic_core_layout.png. `make model CORNER=ss` fits the model at one corner and prints its parameters
 beside its figures, and `make logic` runs the logic bench, the reset test and the OpenROAD flow of pomtic_ctrl.
-`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, and
+`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, `vref`
+the reading's sensitivity to the reference, `supply` the reading shift over the supply range, and
 `python3 doc/plot.py --run build/signoff/pomtic --mismatch FOLDER` redraws its curves from a whole run and the
 folder of a 200-sample run.
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells,
-OpenROAD-flow-scripts with Yosys and OpenROAD under FLOW_HOME, Python 3 with pytest, NumPy and the klayout module
-(and matplotlib for the curves), the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification. The last line of `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the
-verdict is SIGNOFF OPEN.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells, OpenROAD-flow-scripts
+with Yosys and OpenROAD under FLOW_HOME, Python 3 with pytest, NumPy and the klayout module (and matplotlib for the
+curves), the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
+signoff/pending the verdict is SIGNOFF OPEN.
