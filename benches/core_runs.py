@@ -75,3 +75,9 @@ def settled_period(name, vdd, temp, stop=400e-6, vref=None):
         return measure.settled_period(edges[2:])
     except measure.MeasureError as error:
         raise SimulationError(f"{name}: {error}") from None
+
+
+def trim_slope(vdd):
+    """Periods at the trim points, 10 and 60 C, at one supply, and the period's slope between them per C."""
+    low, high = (settled_period(f"slope_{temp}c", vdd, temp) for temp in (10, 60))
+    return low, high, (high - low) / 50

@@ -12,8 +12,7 @@ def main():
     periods = [core_runs.settled_period(f"supply_{int(vdd * 100)}", vdd, 27) for vdd in SUPPLIES]
     for vdd, period in zip(SUPPLIES, periods):
         print(f"period_{int(vdd * 100)}_us = {period * 1e6:.5f}")
-    low, high = (core_runs.settled_period(f"slope_{temp}c", 1.2, temp) for temp in (10, 60))
-    slope = (high - low) / 50
+    _, _, slope = core_runs.trim_slope(1.2)
     print(f"shift_c = {measure.reading_shift(periods, slope):.4f}")
 
 

@@ -14,10 +14,9 @@ def main():
     periods = [core_runs.settled_period(f"vref_{round(vref * 1000)}", vdd, 27, vref=vref) for vref in REFERENCES]
     for vref, period in zip(REFERENCES, periods):
         print(f"period_{round(vref * 1000)}_us = {period * 1e6:.5f}")
-    low, high = (core_runs.settled_period(f"slope_{temp}c", vdd, temp) for temp in (10, 60))
+    low, high, slope = core_runs.trim_slope(vdd)
     print(f"period_10c_us = {low * 1e6:.5f}")
     print(f"period_60c_us = {high * 1e6:.5f}")
-    slope = (high - low) / 50
     print(f"vref_c_per_mv = {measure.reference_sensitivity(REFERENCES, periods, slope) / 1000:.4f}")
 
 
