@@ -138,8 +138,8 @@ Reference voltage
 The charge current is vref forced across R, so a higher vref shortens the period and raises the reading. The
 vref bench runs the extracted core at 27 C and the corner's supply with vref at 0.495, 0.5 and 0.505 V, fits a
 straight line to the three periods, and divides its slope by the period's temperature slope between 10 and 60 C.
-The figures come from ``signoff sim signoff/pomtic.toml vref`` at each corner, which is not part of the
-clean-clone run below and has no row.
+The figures come from ``signoff sim signoff/pomtic.toml vref`` at each corner on commit 1852639, which
+``signoff run`` does not run, since the bench has no row.
 
 .. list-table::
    :header-rows: 1
@@ -149,20 +149,20 @@ clean-clone run below and has no row.
      - ss
      - ff
    * - Reading shift per mV of vref at 27 C
-     - 0.5605 C
-     - 0.6350 C
-     - 0.5018 C
+     - 0.5554 C
+     - 0.6304 C
+     - 0.4961 C
 
 The SoC's reference is given 0.25 C of the 2 C error after trim for its bow, 0.5 C of the specification's 1.5 C
 supply shift, and half of the core's own reading noise at ss in each setting. Each limit is its share divided by
 the sensitivity at ss, the highest of the three corners. A drift of vref that is linear in temperature enters
 the counts at the two trim points and is removed by the trim, while a bow is not, so the bow is taken from the
-straight line through vref at 10 and 60 C and is bounded by 0.25 C over 0.635 C per mV. The supply share
-keeps the core's worst own shift (ff in the results) and the reference's together within 1 C, and 0.5 C over
-0.635 C per mV bounds the movement of vref over the 240 mV of supply range. The reading holds the mean period
+straight line through vref at 10 and 60 C and is bounded by 0.25 C over 0.630 C per mV. The supply share
+keeps the core's worst own shift (ss in the results) and the reference's together within 1 C, and 0.5 C over
+0.630 C per mV bounds the movement of vref over the 240 mV of supply range. The reading holds the mean period
 over a conversion, so vref noise counts as its rms averaged over that window, from the same lowest frequency as
 the reading-noise estimate. Half of the core's noise adds at most 12 % to the total in quadrature, and the
-two noise limits are half of the fast and fine figures at ss in the reading-noise table over 0.635 C per mV.
+two noise limits are half of the fast and fine figures at ss in the reading-noise table over 0.630 C per mV.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +170,9 @@ two noise limits are half of the fast and fine figures at ss in the reading-nois
    * - Requirement on vref
      - Limit
    * - Bow over 0 to 70 C from the straight line through its values at 10 and 60 C
-     - 0.39 mV
+     - 0.40 mV
    * - Movement over the 1.08 to 1.32 V supply
-     - 0.79 mV, a rejection of 49.7 dB
+     - 0.79 mV, a rejection of 49.6 dB
    * - Noise averaged over a fast conversion of 64 periods (1.2 ms at tt), rms
      - 57 uV
    * - Noise averaged over a fine conversion of 2048 periods (38 ms at tt), rms
@@ -181,7 +181,7 @@ two noise limits are half of the fast and fine figures at ss in the reading-nois
 Results
 -------
 
-The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 40f324b,
+The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 1852639,
 which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
 (capacitance only). The model rows come from the real-number model fitted at each corner by the model bench and
 run with pomtic_ctrl in Icarus.
@@ -198,25 +198,25 @@ run with pomtic_ctrl in Icarus.
      - Source
    * - Reading error after trim, 0 to 70 C
      - 2 C
-     - 0.063 C
-     - 0.105 C
-     - 0.145 C
+     - 0.055 C
+     - 0.106 C
+     - 0.156 C
      - sweep bench, extracted core
    * - Reading error after trim, 30 to 45 C (stretch)
      - 0.5 C
-     - 0.028 C
-     - 0.037 C
-     - 0.145 C
+     - 0.023 C
+     - 0.034 C
+     - 0.156 C
      - sweep bench, extracted core
    * - Reading shift over 1.08 to 1.32 V at 27 C
      - 1.5 C
-     - 0.205 C
-     - 0.088 C
-     - 0.483 C
+     - 0.103 C
+     - 0.340 C
+     - 0.106 C
      - supply bench, extracted core
    * - Period spread, sigma over mean at 27 C, 30 samples
      - 2 %
-     - 1.23 %
+     - 1.27 %
      -
      -
      - period bench, extracted core
@@ -229,62 +229,62 @@ run with pomtic_ctrl in Icarus.
    * - First valid edge after a 1 us supply ramp
      - 50 us
      - 20.2 us
-     - 29.3 us
-     - 24.0 us
+     - 29.5 us
+     - 23.9 us
      - startup bench, extracted core
    * - First valid edge after en
      - 50 us
-     - 22.2 us
+     - 21.8 us
      - 31.2 us
-     - 25.7 us
+     - 25.6 us
      - startup bench, extracted core
-   * - Settling of bias, V1, V2 and I in R within 1 %
+   * - Settling of bias, V1, V2 and I in R within 1 % of each final mean, plus half its ripple
      - 20 us
-     - 12.8 us
-     - 12.0 us
-     - 10.4 us
+     - 8.5 us
+     - 12.6 us
+     - 9.6 us
      - bias_start bench, extracted core
    * - Phase margin of the converter loop
      - 60 degrees
-     - 75.9
-     - 81.4
-     - 68.8
+     - 77.2
+     - 85.2
+     - 68.0
      - loop bench, schematic converter with the extracted wire loads
    * - Count against 64 settled periods, whole sensor with pomtic_ctrl
      - 1 count
-     - 0.18
-     - 0.26
-     - 0.02
+     - 0.32
+     - 0.06
+     - 0.51
      - sensor bench, extracted core with the RTL in d_cosim
    * - Fast setting, temperature step of one count
      - 1 C
-     - 0.258 C
-     - 0.217 C
-     - 0.319 C
+     - 0.259 C
+     - 0.219 C
+     - 0.320 C
      - model bench, model
    * - Fast setting, conversion time from the core off
      - 2 ms
-     - 1.385 ms
-     - 1.846 ms
-     - 1.014 ms
+     - 1.376 ms
+     - 1.835 ms
+     - 1.005 ms
      - model bench, model
    * - Fine setting, temperature step of one count
      - 0.05 C
      - 0.0081 C
-     - 0.0068 C
+     - 0.0069 C
      - 0.0100 C
      - model bench, model
    * - Fine setting, conversion time from the core off
      - 200 ms
-     - 41.6 ms
-     - 56.2 ms
-     - 29.9 ms
+     - 41.3 ms
+     - 55.8 ms
+     - 29.6 ms
      - model bench, model
    * - Model period against the extracted core at 0 and 70 C
      - 1.5 %
-     - 0.19 %
-     - 0.22 %
-     - 0.63 %
+     - 0.12 %
+     - 0.23 %
+     - 0.54 %
      - model bench, model and extracted core
    * - Logic bench failures
      - 0
@@ -312,8 +312,10 @@ run with pomtic_ctrl in Icarus.
      - flow bench, OpenROAD
 
 A blank cell is a corner that the row does not take. The 200-sample run of ``make mc`` on the extracted core
-reads a spread of 1.47 %. The settled period of the extracted core lies between 11.2 and 27.4 us over the
-corners and 0 to 70 C, and T falls by 0.33 %/K at tt.
+read a spread of 1.47 % on the design before ich was moved in the latch and the converter's tail was
+degenerated, and was not rerun. The settled period of the extracted core lies between 11.0 and 27.3 us over the
+corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a supply ramp res overshoots its settled value by
+4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
 
 Model
 -----
@@ -339,26 +341,26 @@ ramp rates, give only the temperature slopes of the delays. No run of the core a
      - 0.2249, 0.1404 V
    * - ich, idis
      - 49.95, 49.92 nA
-     - 45.43, 45.70 nA
+     - 45.45, 45.74 nA
      - 55.48, 54.97 nA
    * - Ceff
      - 4.22 pF
      - 4.60 pF
      - 3.86 pF
    * - tu, tl
-     - 470, 383 ns
-     - 530, 456 ns
-     - 393, 306 ns
+     - 428, 353 ns
+     - 488, 424 ns
+     - 357, 282 ns
    * - Period of the extracted core at 0 and 70 C
-     - 20.289, 16.007 us
-     - 27.418, 22.228 us
-     - 14.527, 11.173 us
+     - 20.148, 15.861 us
+     - 27.267, 22.069 us
+     - 14.396, 11.040 us
    * - Period of the model at 0 and 70 C
-     - 20.282, 15.976 us
-     - 27.374, 22.179 us
-     - 14.566, 11.102 us
+     - 20.132, 15.843 us
+     - 27.205, 22.047 us
+     - 14.426, 10.981 us
 
-The model's counts in Icarus lie within 0.90 count of 2^k T fref at 0, 35 and 70 C in both settings.
+The model's counts in Icarus lie within 0.78 count of 2^k T fref at 0, 35 and 70 C in both settings.
 ``make model CORNER=tt`` prints these parameters beside the figures.
 
 Reading noise

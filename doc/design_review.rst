@@ -118,7 +118,7 @@ names what has been run so far.
      - Resolution from the model's T at 0.1 C steps, and conversion time as the larger of the Icarus run and
        64 cycles + (2^k + 1) T_max + 3 cycles.
      - model.fast_lsb_c, fast_ms, fine_lsb_c and fine_ms at every corner. Run, all met. The Icarus counts lie
-       within 0.90 count of 2^k T fref.
+       within 0.78 count of 2^k T fref.
    * - DR13
      - medium
      - A clean-clone CI took 15 minutes on 8 cores with the sensor bench at ff on the critical path, and the
@@ -181,8 +181,8 @@ names what has been run so far.
 Block runs for the review
 -------------------------
 
-Each figure comes from a schematic run of the named bench with ``signoff sim signoff/pomtic.toml BENCH`` at the
-named corner, where ``ff 27 C`` means ``--corner ff --at temp=27``. The comparator bench takes the core's
+Each figure comes from a run of the named bench with ``signoff sim signoff/pomtic.toml BENCH`` at the
+named corner, on the schematic unless the row says otherwise, where ``ff 27 C`` means ``--corner ff --at temp=27``. The comparator bench takes the core's
 thresholds and ramp rate as ``--at high=0.225 --at low=0.14 --at rate=14.9e3``.
 
 .. list-table::
@@ -202,12 +202,14 @@ thresholds and ramp rate as ``--at high=0.225 --at low=0.14 --at rate=14.9e3``.
    * - DR2
      - loop at ss
      - phase margin, loop gain at DC, OTA gain, unity-gain frequency
-     - 82.6 degrees, 62.5 dB, 53.8 dB, 83 kHz. The loop gain meets 60 dB; the OTA alone does not, because gate
+     - 85.2 degrees, 62.5 dB, 53.8 dB and 56 kHz on the kept design, with the extracted wire loads (82.6
+       degrees and 83 kHz on the first cut). The loop gain meets 60 dB; the OTA alone does not, because gate
        tunnelling in the pass and copy gates loads its output.
    * - DR2
      - startup and bias_start at ss
      - enable_us, settle of I in R
-     - 31.5 us and 14.7 us.
+     - 31.2 us and 12.6 us on the extracted kept design, from the clean-clone run (31.5 us and 14.7 us on the
+       first cut's schematic, with the old band of bias_start).
    * - DR3
      - comp at ff 27 C, 1.08 and 1.32 V, at the core's thresholds (0.225 and 0.140 V) and ramp rate
        (14.9 mV/us)
@@ -218,13 +220,15 @@ thresholds and ramp rate as ``--at high=0.225 --at low=0.14 --at rate=14.9e3``.
    * - DR8
      - startup at ff 70 C 1.08 V, and at ss 0 C 1.32 V
      - supply_us, enable_us
-     - 34.7 us and 35.9 us at ff, and 32.3 us and 34.0 us at ss.
+     - 34.7 us and 35.9 us at ff, and 32.3 us and 34.0 us at ss, on the first cut's schematic. The crossing
+       table below gives the kept design.
    * - DR8
      - startup at tt with worst and with best passives, 1.2 V, 27 C (a development configuration, not
        committed, that adds these two corners to signoff/pomtic.toml)
      - supply_us, enable_us
-     - 46.0 us and 47.5 us with worst passives, 32.6 us and 33.9 us with best. The worst-passive crossing is
-       the closest of all to the 50 us limit.
+     - 46.0 us and 47.5 us with worst passives, 32.6 us and 33.9 us with best, on the first cut's schematic,
+       with the discharge devices at w=5u l=100u. On the kept design the crossing table gives 24.1 and 25.8 us
+       with worst passives.
    * - DR8
      - vtgen at ff 70 C 1.08 V
      - V2
@@ -234,11 +238,12 @@ Crossing runs
 -------------
 
 Each crossing ran the shortest bench of every block and the startup, sweep and supply benches of the core once,
-with the commands of ``make crossings`` (``signoff sim signoff/crossings.toml``), outside CI, on the kept
-design with input pairs at w=20u, three tail units in each comparator, capacitor units of 12.6 um and no
-pull-down on the sink node. The startup, sweep and supply benches ran on the extracted core, and the block
-benches, V2 and the comparator delays among them, on the block schematics. The sweep bench sweeps 0 to 70 C itself, so the sweep and supply figures of
-sf and fs are the same at 0 and 70 C.
+with the commands of ``make crossings`` (``signoff sim benches/crossings.toml``), outside CI. The v2i, startup,
+sweep and supply benches were rerun on the kept design, with ich on its own track in the latch, the comparator's
+output bus lifted off its tail bus and the converter's degenerated tail. The startup, sweep and supply benches
+ran on the extracted core. The bias, vtgen, comp and latch benches, V2 and the comparator delays among them, ran
+on the block schematics of the design before those changes, which left those blocks as they were. The sweep and
+supply benches set their own temperatures, so their figures of sf and fs are the same at 0 and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -254,82 +259,82 @@ sf and fs are the same at 0 and 70 C.
      - comparator delay, upper and lower
    * - ss, 0 C, 1.32 V
      - 0.072 C
-     - 0.022 C
-     - 0.088 C
+     - 0.023 C
+     - 0.340 C
      - 30.9 us
-     - 33.8 us
+     - 33.4 us
      - 0.210 V
      - 358 ns, 256 ns
    * - ff, 70 C, 1.08 V
-     - 0.131 C
-     - 0.131 C
-     - 0.483 C
+     - 0.144 C
+     - 0.144 C
+     - 0.106 C
      - 22.9 us
-     - 13.4 us
+     - 23.8 us
      - 0.123 V
      - 277 ns, 181 ns
    * - sf, 1.2 V, 0 C
-     - 0.264 C
-     - 0.163 C
-     - 0.364 C
+     - 0.258 C
+     - 0.164 C
+     - 0.070 C
      - 23.7 us
-     - 25.9 us
+     - 25.6 us
      - 0.194 V
      - 311 ns, 186 ns
    * - sf, 1.2 V, 70 C
-     - 0.264 C
-     - 0.163 C
-     - 0.364 C
+     - 0.258 C
+     - 0.164 C
+     - 0.070 C
      - 20.2 us
-     - 22.2 us
+     - 21.7 us
      - 0.169 V
      - 265 ns, 111 ns
    * - fs, 1.2 V, 0 C
-     - 0.096 C
-     - 0.096 C
-     - 0.068 C
-     - 19.5 us
-     - 21.6 us
+     - 0.106 C
+     - 0.106 C
+     - 0.279 C
+     - 19.6 us
+     - 21.2 us
      - 0.162 V
      - 377 ns, 304 ns
    * - fs, 1.2 V, 70 C
-     - 0.096 C
-     - 0.096 C
-     - 0.068 C
-     - 15.8 us
-     - 17.7 us
+     - 0.106 C
+     - 0.106 C
+     - 0.279 C
+     - 16.0 us
+     - 31.9 us
      - 0.136 V
      - 328 ns, 251 ns
    * - tt, worst passives
-     - 0.117 C
-     - 0.064 C
-     - 0.166 C
-     - 24.0 us
-     - 26.3 us
+     - 0.109 C
+     - 0.062 C
+     - 0.109 C
+     - 24.1 us
+     - 25.8 us
      - 0.166 V
      - 358 ns, 258 ns
    * - tt, best passives
-     - 0.073 C
-     - 0.034 C
-     - 0.243 C
-     - 16.6 us
-     - 18.5 us
+     - 0.078 C
+     - 0.040 C
+     - 0.102 C
+     - 16.7 us
+     - 18.0 us
      - 0.170 V
      - 300 ns, 210 ns
    * - ss, best passives
-     - 0.333 C
-     - 0.260 C
-     - 0.293 C
-     - 20.3 us
-     - 21.7 us
+     - 0.311 C
+     - 0.236 C
+     - 0.566 C
+     - 20.4 us
+     - 21.6 us
      - 0.212 V
      - 300 ns, 205 ns
    * - ff, worst passives
-     - 0.292 C
-     - 0.093 C
-     - 0.303 C
-     - 32.6 us
-     - 34.8 us
+     - 0.286 C
+     - 0.089 C
+     - 0.029 C
+     - 32.5 us
+     - 34.6 us
      - 0.120 V
      - 323 ns, 223 ns
 
@@ -341,8 +346,8 @@ Design targets
 --------------
 
 These are the project's margins, not rows of the specification. Figures at the corners come from a clean-clone
-run of .ci/run (``make test``, which runs ``signoff run signoff/pomtic.toml``) on the extracted core, and at
-the crossings from the table above.
+run of .ci/run (``make test``, which runs ``signoff run`` on each configuration in signoff/) on the extracted
+core, on commit 1852639, and at the crossings from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -354,33 +359,41 @@ the crossings from the table above.
      - Status
    * - Start-up, supply and enable
      - 40 us
-     - 34.8 us (enable, ff with worst passives)
+     - 34.6 us (enable, ff with worst passives)
      - Met. Before the discharge devices were shrunk it was 42.1 us at tt on the extracted core and 47.8 us
        with worst passives on the schematic (see the design notes).
    * - Error after trim
      - 1.0 C
-     - 0.333 C (ss with best passives), 0.145 C at the corners (ff)
+     - 0.311 C (ss with best passives), 0.156 C at the corners (ff)
      - Met. It was 0.775 C at ff before the sink pull-down was removed and the comparator tail cut to three
        units.
    * - Supply shift
-     - 0.75 C
-     - 0.483 C (ff, and ff at 1.08 V)
-     - Met. The wider input pairs raised it from 0.398 to 0.516 C at ff, and three tail units brought it back
-       to 0.483 C (supply bench at ff on the extracted core of each design).
+     - 0.15 C on the extracted core, 0.10 C on the schematic (0.75 C before)
+     - 0.566 C (ss with best passives), 0.340 C at the corners (ss), 0.232 C on the schematic (ss)
+     - Missed at ss, at fs and at ss with best passives, met at tt (0.103 C), ff (0.106 C) and the other
+       crossings. On the first layout it was 0.483 C at ff and 0.088 C at ss. The layout change and five
+       compensations are recorded in the design notes: every compensation that holds the comparator delays
+       against the supply either uncovers V1 - V2 and the charge current, which the bias current's rise cancels
+       today, or bends the error after trim.
+   * - res overshoot after a supply ramp
+     - 10 %
+     - 8.8 % (ff)
+     - Met. It was 19.4 % at ff before the converter's tail was degenerated.
    * - Phase margin
      - 65 degrees
-     - 68.8 degrees (ff)
-     - Met.
+     - 68.0 degrees (ff)
+     - Met. It was 68.8 degrees before the nulling resistor went to 1.7 MOhm.
    * - sigma/mean of the period, 200 samples of ``make mc``
      - 1.6 %
-     - 1.47 % on the extracted core, 90 % interval 1.36 % to 1.61 %
+     - 1.47 % on the extracted core, 90 % interval 1.36 % to 1.61 %, on the design before the supply and
+       start-up changes, not rerun since
      - Met on the second of two attempts, with the upper end of the interval 0.01 % above the target.
        The first attempt, comparator input pairs and loads at twice the area, brought the comparator offset
        from 0.85 mV to 0.59 mV sigma (100-sample DC run at tt) but bent the error after trim to 1.66 C at ff
        on the schematic, so it was not kept. The second widened the input pairs alone to w=20u and shrank the
        capacitor units to 12.6 um, and read 1.49 % (1.38 % to 1.63 %). The figure in this row is the same run
-       on the kept design, after the changes for the stretch rows below. Before both attempts it was 1.83 %
-       (1.70 % to 2.01 %).
+       on the design after the changes for the stretch rows below. Before both attempts it was 1.83 %
+       (1.70 % to 2.01 %). The 30-sample spread of the clean-clone run reads 1.27 %.
 
 The intervals take sigma from a chi-square distribution with 199 degrees of freedom.
 

@@ -146,36 +146,36 @@ it. doc/datasheet.rst gives the same figures with the model's parameters, the re
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.063 C | 0.105 C | 0.145 C | met on the extracted core |
-| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.028 C | 0.037 C | 0.145 C | met on the extracted core |
-| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.205 C | 0.088 C | 0.483 C | met on the extracted core |
-| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.23 % | | | met on the extracted core |
+| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.055 C | 0.106 C | 0.156 C | met on the extracted core |
+| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.023 C | 0.034 C | 0.156 C | met on the extracted core |
+| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.103 C | 0.340 C | 0.106 C | met on the extracted core |
+| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.27 % | | | met on the extracted core |
 | power, analog power while converting | at most 7 uW | 2.82 uW | | | met on the extracted core |
 | power_low, the same (stretch) | at most 3 uW | 2.82 uW | | | met on the extracted core |
-| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.3 us | 24.0 us | met on the extracted core |
-| startup_enable, first valid edge after en | at most 50 us | 22.2 us | 31.2 us | 25.7 us | met on the extracted core |
-| bias_startup, self-biased blocks within 1 % | at most 20 us | 12.8 us | 12.0 us | 10.4 us | met on the extracted core |
-| loop_stability, phase margin of the loop | at least 60 degrees | 75.9 | 81.4 | 68.8 | met, with extracted wire loads |
-| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.18 | 0.26 | 0.02 | met on the extracted core |
-| fast_resolution, temperature step of one count, fast setting | at most 1 C | 0.258 C | 0.217 C | 0.319 C | met on the model |
-| fast_conversion, conversion time from the core off | at most 2 ms | 1.385 ms | 1.846 ms | 1.014 ms | met on the model |
-| fine_resolution, the same in the fine setting | at most 0.05 C | 0.0081 C | 0.0068 C | 0.0100 C | met on the model |
-| fine_conversion, the same in the fine setting | at most 200 ms | 41.6 ms | 56.2 ms | 29.9 ms | met on the model |
-| model_agreement, model period against the extracted core at 0 and 70 C | at most 1.5 % | 0.19 % | 0.22 % | 0.63 % | met |
+| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us | met on the extracted core |
+| startup_enable, first valid edge after en | at most 50 us | 21.8 us | 31.2 us | 25.6 us | met on the extracted core |
+| bias_startup, self-biased blocks within 1 % | at most 20 us | 8.5 us | 12.6 us | 9.6 us | met on the extracted core |
+| loop_stability, phase margin of the loop | at least 60 degrees | 77.2 | 85.2 | 68.0 | met, with extracted wire loads |
+| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 | met on the extracted core |
+| fast_resolution, temperature step of one count, fast setting | at most 1 C | 0.259 C | 0.219 C | 0.320 C | met on the model |
+| fast_conversion, conversion time from the core off | at most 2 ms | 1.376 ms | 1.835 ms | 1.005 ms | met on the model |
+| fine_resolution, the same in the fine setting | at most 0.05 C | 0.0081 C | 0.0069 C | 0.0100 C | met on the model |
+| fine_conversion, the same in the fine setting | at most 200 ms | 41.3 ms | 55.8 ms | 29.6 ms | met on the model |
+| model_agreement, model period against the extracted core at 0 and 70 C | at most 1.5 % | 0.12 % | 0.23 % | 0.54 % | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | met on the RTL with the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met on the RTL |
 | flow_setup and flow_hold, routed pomtic_ctrl with a 5 % derate | at least 0 ns | 797.6 ns, 0.106 ns | | | met at the flow's slow and fast corners |
 | flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
 
 A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
-between 0 and 1 count on a correct design. The 200-sample run of `make mc` reads a spread of 1.47 %, and
-doc/design_review.rst keeps it with the crossing runs and the project's design targets. The row of the core's
-own configuration, period_fast_window, holds the settled period of the extracted core between 4.9 and 29.7 us
-and reads 11.2 to 27.4 us over the corners. The figures come from a clean-clone run of .ci/run with an empty
-HOME on commit 40f324b, which ended SIGNOFF PASS on both configurations and took 19.6 minutes on 8 cores
-against the project's aim of 30 minutes. Its slowest runs were the sensor bench at ss, tt and ff (8.1, 6.6 and
-5.1 minutes), the sweep bench at each corner (about 4.3 minutes) and the fault check (4.7 minutes), whose model
-fault reruns the model bench at every corner.
+between 0 and 1 count on a correct design. The row of the core's own configuration, period_fast_window, holds
+the settled period of the extracted core between 4.9 and 29.7 us and reads 11.0 to 27.3 us over the corners. The
+figures come from a clean-clone run of .ci/run with an empty HOME on commit 1852639, which ended SIGNOFF PASS on
+both configurations and took 13.3 minutes on 8 cores against the project's aim of 30 minutes. Its longest parts
+were the benches of the rows (10.2 minutes) and the fault check (2.9 minutes). The 200-sample run of `make mc`
+read a spread of 1.47 % on the design before ich was moved in the latch and the converter's tail was
+degenerated, and was not rerun. doc/design_review.rst keeps it with the crossing runs and the project's design
+targets, where the supply shift misses the target of 0.15 C at ss.
 
 ## Use
 
