@@ -181,9 +181,9 @@ names what has been run so far.
 Block runs for the review
 -------------------------
 
-Each figure comes from a run of the named bench with ``signoff sim signoff/pomtic.toml BENCH`` at the
-named corner, on the schematic unless the row says otherwise, where ``ff 27 C`` means ``--corner ff --at temp=27``. The comparator bench takes the core's
-thresholds and ramp rate as ``--at high=0.225 --at low=0.14 --at rate=14.9e3``.
+Each figure comes from a run of the named bench with ``signoff sim signoff/pomtic.toml BENCH`` at the named corner,
+on the schematic unless the row says otherwise, where ``ff 27 C`` means ``--corner ff --at temp=27``. The
+comparator bench takes the core's thresholds and ramp rate as ``--at high=0.225 --at low=0.14 --at rate=14.9e3``.
 
 .. list-table::
    :header-rows: 1
