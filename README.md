@@ -95,7 +95,9 @@ The converter lies above it, and the latch, the two comparators, the threshold g
 decoupling capacitors and the timing capacitor lie above the converter. Inside the blocks, wiring uses Metal1
 and Metal2 apart from the capacitor plates. Between blocks, horizontal runs use Metal3 and vertical runs
 Metal4, and the timing node leaves its array on TopMetal2. The timing node passes over the latch and between
-the comparators with a vss line on each side, and V1 and V2 cross the top channel between two vss lines.
+the comparators with a vss line on each side, and V1 and V2 cross the top channel between two vss lines. In the
+latch, ich (the node between the charge copy and its switches) has a track of its own beside the static enable_b,
+because an edge of a switch gate coupled into ich reaches cap as a charge proportional to vdd.
 
 | Group | Matching as drawn |
 |---|---|
