@@ -311,9 +311,8 @@ run with pomtic_ctrl in Icarus.
      -
      - flow bench, OpenROAD
 
-A blank cell is a corner that the row does not take. The 200-sample run of ``make mc`` on the extracted core
-read a spread of 1.47 % on the design before ich was moved in the latch and the converter's tail was
-degenerated, and was not rerun. The settled period of the extracted core lies between 11.0 and 27.3 us over the
+A blank cell is a corner that the row does not take. A 200-sample run of ``make mc`` on the extracted core of
+the same commit reads a spread of 1.48 %. The settled period of the extracted core lies between 11.0 and 27.3 us over the
 corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a supply ramp res overshoots its settled value by
 4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
 
@@ -416,8 +415,8 @@ and 125 C, the fast corner its 1.32 V and -40 C.
 Curves
 ------
 
-The curves are drawn by doc/plot.py from the run folders of that clean-clone run and of the 200-sample run of
-``make mc``.
+The curves are drawn by doc/plot.py from the run folders of the clean-clone run on commit 1852639 and of the
+200-sample run of ``make mc`` on the same commit.
 
 .. figure:: period.png
 

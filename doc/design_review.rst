@@ -385,15 +385,13 @@ core, on commit 1852639, and at the crossings from the table above.
      - Met. It was 68.8 degrees before the nulling resistor went to 1.7 MOhm.
    * - sigma/mean of the period, 200 samples of ``make mc``
      - 1.6 %
-     - 1.47 % on the extracted core, 90 % interval 1.36 % to 1.61 %, on the design before the supply and
-       start-up changes, not rerun since
+     - 1.48 % on the extracted core of commit 1852639, 90 % interval 1.37 % to 1.61 %
      - Met on the second of two attempts, with the upper end of the interval 0.01 % above the target.
        The first attempt, comparator input pairs and loads at twice the area, brought the comparator offset
        from 0.85 mV to 0.59 mV sigma (100-sample DC run at tt) but bent the error after trim to 1.66 C at ff
        on the schematic, so it was not kept. The second widened the input pairs alone to w=20u and shrank the
-       capacitor units to 12.6 um, and read 1.49 % (1.38 % to 1.63 %). The figure in this row is the same run
-       on the design after the changes for the stretch rows below. Before both attempts it was 1.83 %
-       (1.70 % to 2.01 %). The 30-sample spread of the clean-clone run reads 1.27 %.
+       capacitor units to 12.6 um, and read 1.49 % (1.38 % to 1.63 %). Before both attempts it was 1.83 %
+       (1.70 % to 2.01 %), and before the supply and start-up changes 1.47 % (1.36 % to 1.61 %).
 
 The intervals take sigma from a chi-square distribution with 199 degrees of freedom.
 

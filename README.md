@@ -170,14 +170,14 @@ it. doc/datasheet.rst gives the same figures with the model's parameters, the re
 | flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
 
 A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
-between 0 and 1 count on a correct design. The row of the core's own configuration, period_fast_window, holds
-the settled period of the extracted core between 4.9 and 29.7 us and reads 11.0 to 27.3 us over the corners. The
+between 0 and 1 count on a correct design. The row of the core's own configuration, period_fast_window, holds the
+settled period of the extracted core between 4.9 and 29.7 us and reads 11.0 to 27.3 us over the corners. The
 figures come from a clean-clone run of .ci/run with an empty HOME on commit 1852639, which ended SIGNOFF PASS on
 both configurations and took 13.3 minutes on 8 cores against the project's aim of 30 minutes. Its longest parts
-were the benches of the rows (10.2 minutes) and the fault check (2.9 minutes). The 200-sample run of `make mc`
-read a spread of 1.47 % on the design before ich was moved in the latch and the converter's tail was
-degenerated, and was not rerun. doc/design_review.rst keeps it with the crossing runs and the project's design
-targets, where the supply shift misses the target of 0.15 C at ss.
+were the benches of the rows (10.2 minutes) and the fault check (2.9 minutes). A 200-sample run of `make mc` on the
+same commit (`signoff sim signoff/pomtic.toml period --corner tt --samples 200`) reads a spread of 1.48 %.
+doc/design_review.rst keeps it with the crossing runs and the project's design targets, where the supply shift
+misses the target of 0.15 C at ss.
 
 ## Use
 
