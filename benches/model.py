@@ -13,6 +13,7 @@ import fit  # noqa: E402
 
 TEMPERATURES = [0, 27, 70]
 ENDS = [0, 70]
+SUPPLIES = [1.08, 1.32]
 FREF = 1e6
 SETTINGS = {"fast": 6, "fine": 11}
 
@@ -114,7 +115,7 @@ CORE = """pomtic core at {temp} C
 .include "{netlist}"
 .include "{root}/benches/fixture.spice"
 .temp {temp}
-
+{supply}
 * supplies
 vsupply vdd 0 {{vdd}}
 venable enable 0 pwl(0 0 1u 0 1.01u {{vdd}})
@@ -237,9 +238,11 @@ def resistor_units():
     return "\n".join(lines)
 
 
-def core_run(folder, files, name, temp, periods, saved):
+def core_run(folder, files, name, temp, periods, saved, vdd=None):
+    """A core transient at the corner, or at the supply given, which overrides the corner's."""
     stop = 400e-6
-    core_runs.ngspice(folder, name, CORE.format(temp=temp, stop=stop, periods=periods, name=name,
+    supply = "" if vdd is None else f".param vdd={vdd:g}"
+    core_runs.ngspice(folder, name, CORE.format(temp=temp, stop=stop, periods=periods, name=name, supply=supply,
                                                 saved=" ".join(saved), root=ROOT, **files))
     return fit.read_table(folder / f"{name}.txt")
 
@@ -343,12 +346,18 @@ def main():
     first_ramp = ceff * v1_fit[0] / charge_27 + tu_0
     start = max(0.0, timing["first_edge"] - 1e-6 - first_ramp)
 
+    # the supply term from the core at 27 C at both ends of the supply range and at the corner's own supply
+    supplies = sorted({round(supply, 3) for supply in SUPPLIES + [vdd]})
+    supply_periods = [fit.settled_period(core_run(folder, files, f"core_27c_{round(supply * 100)}", 27, 6.5,
+                                                  ["v(osc)"], supply), supply) for supply in supplies]
+    _, supply_slope = fit.relative_line(supplies, supply_periods, centre=vdd)
+
     parameters = {
         "V1_0": v1_fit[0], "V1_SLOPE": v1_fit[1], "V1_CURVE": v1_fit[2],
         "V2_0": v2_fit[0], "V2_SLOPE": v2_fit[1], "V2_CURVE": v2_fit[2],
         "ICH_0": ich_fit[0], "ICH_TC": ich_fit[1], "IDIS_0": idis_fit[0], "IDIS_TC": idis_fit[1],
         "CEFF": ceff, "TU_0": tu_0, "TU_TC": tu_tc, "TL_0": tl_0, "TL_TC": tl_tc,
-        "START": start, "VDD": vdd,
+        "START": start, "SUPPLY_SLOPE": supply_slope, "VDD": vdd,
     }
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
@@ -357,6 +366,8 @@ def main():
     print(f"core_v1_27c = {timing['v1']:.6g}")
     print(f"core_v2_27c = {timing['v2']:.6g}")
     print(f"core_period_27c_us = {timing['period'] * 1e6:.5f}")
+    for supply, period in zip(supplies, supply_periods):
+        print(f"core_period_27c_{round(supply * 100)}_us = {period * 1e6:.5f}")
 
     transcript = run_model(folder, parameters)
     table = fit.read_period_table(transcript)

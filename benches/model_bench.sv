@@ -9,16 +9,17 @@ module model_bench;
   parameter real V2_0 = 0.16762;
   parameter real V2_SLOPE = -3.64573e-4;
   parameter real V2_CURVE = -3.07924e-7;
-  parameter real ICH_0 = 49.9531e-9;
-  parameter real ICH_TC = -1.80934e-4;
-  parameter real IDIS_0 = 49.9231e-9;
-  parameter real IDIS_TC = -1.92284e-4;
-  parameter real CEFF = 4.22467e-12;
-  parameter real TU_0 = 470.028e-9;
-  parameter real TU_TC = -4.25405e-3;
-  parameter real TL_0 = 382.979e-9;
-  parameter real TL_TC = -6.57803e-3;
+  parameter real ICH_0 = 49.9525e-9;
+  parameter real ICH_TC = -1.81298e-4;
+  parameter real IDIS_0 = 49.9249e-9;
+  parameter real IDIS_TC = -1.93502e-4;
+  parameter real CEFF = 4.22483e-12;
+  parameter real TU_0 = 427.97e-9;
+  parameter real TU_TC = -4.52045e-3;
+  parameter real TL_0 = 353.18e-9;
+  parameter real TL_TC = -6.99038e-3;
   parameter real START = 0.0;
+  parameter real SUPPLY_SLOPE = -1.417e-3;
   parameter real VDD = 1.2;
 
   localparam real FREF = 1e6;
@@ -43,7 +44,8 @@ module model_bench;
       .V1_0(V1_0), .V1_SLOPE(V1_SLOPE), .V1_CURVE(V1_CURVE),
       .V2_0(V2_0), .V2_SLOPE(V2_SLOPE), .V2_CURVE(V2_CURVE),
       .ICH_0(ICH_0), .ICH_TC(ICH_TC), .IDIS_0(IDIS_0), .IDIS_TC(IDIS_TC),
-      .CEFF(CEFF), .TU_0(TU_0), .TU_TC(TU_TC), .TL_0(TL_0), .TL_TC(TL_TC), .START(START)
+      .CEFF(CEFF), .TU_0(TU_0), .TU_TC(TU_TC), .TL_0(TL_0), .TL_TC(TL_TC), .START(START),
+      .SUPPLY_SLOPE(SUPPLY_SLOPE), .VDD_0(VDD)
   ) core (
       .vdd(supply),
       .vss(ground),

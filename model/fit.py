@@ -77,13 +77,13 @@ def solve(matrix, vector):
     return result
 
 
-def polynomial(temperatures, values, degree):
-    """Least-squares coefficients of values in powers of (t - 27), lowest power first."""
+def polynomial(temperatures, values, degree, centre=CENTRE):
+    """Least-squares coefficients of values in powers of (t - centre), lowest power first."""
     if len(temperatures) != len(values):
         raise FitError("temperatures and values differ in length")
     if len(set(temperatures)) <= degree:
         raise FitError(f"a degree {degree} fit needs {degree + 1} distinct temperatures")
-    powers = [[(temp - CENTRE) ** power for power in range(degree + 1)] for temp in temperatures]
+    powers = [[(temp - centre) ** power for power in range(degree + 1)] for temp in temperatures]
     normal = [[sum(row[i] * row[j] for row in powers) for j in range(degree + 1)] for i in range(degree + 1)]
     right = [sum(row[i] * value for row, value in zip(powers, values)) for i in range(degree + 1)]
     return solve(normal, right)
@@ -94,11 +94,12 @@ def quadratic(temperatures, values):
     return tuple(polynomial(temperatures, values, 2))
 
 
-def relative_line(temperatures, values):
-    """(value at 27 C, relative slope) of value = v0 (1 + c (t - 27))."""
-    value, slope = polynomial(temperatures, values, 1)
+def relative_line(temperatures, values, centre=CENTRE):
+    """(value at the centre, relative slope) of value = v0 (1 + c (x - centre)), where x is a temperature unless
+    a centre such as a supply is given."""
+    value, slope = polynomial(temperatures, values, 1, centre)
     if value == 0:
-        raise FitError("a relative slope needs a value other than zero at 27 C")
+        raise FitError("a relative slope needs a value other than zero at the centre")
     return value, slope / value
 
 

@@ -8,16 +8,18 @@ module pomtic_core_model #(
     parameter real V2_0 = 0.16762,
     parameter real V2_SLOPE = -3.64573e-4,
     parameter real V2_CURVE = -3.07924e-7,
-    parameter real ICH_0 = 49.9531e-9,
-    parameter real ICH_TC = -1.80934e-4,
-    parameter real IDIS_0 = 49.9231e-9,
-    parameter real IDIS_TC = -1.92284e-4,
-    parameter real CEFF = 4.22467e-12,
-    parameter real TU_0 = 470.028e-9,
-    parameter real TU_TC = -4.25405e-3,
-    parameter real TL_0 = 382.979e-9,
-    parameter real TL_TC = -6.57803e-3,
+    parameter real ICH_0 = 49.9525e-9,
+    parameter real ICH_TC = -1.81298e-4,
+    parameter real IDIS_0 = 49.9249e-9,
+    parameter real IDIS_TC = -1.93502e-4,
+    parameter real CEFF = 4.22483e-12,
+    parameter real TU_0 = 427.97e-9,
+    parameter real TU_TC = -4.52045e-3,
+    parameter real TL_0 = 353.18e-9,
+    parameter real TL_TC = -6.99038e-3,
     parameter real START = 0.0,
+    parameter real SUPPLY_SLOPE = -1.417e-3,
+    parameter real VDD_0 = 1.2,
     parameter real VREF_0 = 0.5,
     parameter real VDD_MIN = 1.0
 ) (
@@ -54,13 +56,18 @@ module pomtic_core_model #(
     return TL_0 * (1.0 + TL_TC * (t - 27.0));
   endfunction
 
+  // the period's relative change per volt of supply, fitted at 27 C over 1.08 to 1.32 V
+  function automatic real supply_factor();
+    return 1.0 + SUPPLY_SLOPE * (vdd - vss - VDD_0);
+  endfunction
+
   // each half period holds both comparator delays, because the ramp runs on past each threshold
   function automatic real charge_half(input real t);
-    return CEFF * (v1(t) - v2(t)) / ich(t) + tu(t) + tl(t);
+    return (CEFF * (v1(t) - v2(t)) / ich(t) + tu(t) + tl(t)) * supply_factor();
   endfunction
 
   function automatic real discharge_half(input real t);
-    return CEFF * (v1(t) - v2(t)) / idis(t) + tu(t) + tl(t);
+    return (CEFF * (v1(t) - v2(t)) / idis(t) + tu(t) + tl(t)) * supply_factor();
   endfunction
 
   function automatic real period(input real t);

@@ -64,6 +64,18 @@ def test_relative_line_recovers_known_slope():
     assert relative == pytest.approx(-1.8e-4, rel=1e-6)
 
 
+def test_relative_line_about_a_supply():
+    supplies = [1.08, 1.2, 1.32]
+    periods = [25.3e-6 * (1 - 5.5e-3 * (vdd - 1.08)) for vdd in supplies]
+    value, relative = fit.relative_line(supplies, periods, centre=1.08)
+    assert value == pytest.approx(25.3e-6, rel=1e-9)
+    assert relative == pytest.approx(-5.5e-3, rel=1e-6)
+    _, doubled = fit.relative_line(supplies, [25.3e-6 * (1 - 11e-3 * (vdd - 1.08)) for vdd in supplies], centre=1.08)
+    assert doubled == pytest.approx(2 * relative, rel=1e-6)
+    _, rising = fit.relative_line(list(reversed(supplies)), periods, centre=1.08)
+    assert rising > 0
+
+
 def test_fit_needs_distinct_temperatures():
     with pytest.raises(fit.FitError):
         fit.quadratic([27, 27, 70], [0.1, 0.1, 0.2])
