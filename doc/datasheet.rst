@@ -32,7 +32,8 @@ The period is
 where Ceff is the capacitance of the timing node, ich and idis are the charge and discharge currents, and tu and
 tl are the delays of the upper and the lower comparator. The ramp runs on past each threshold for one delay
 before it turns, so each half period holds both delays. The real-number model model/pomtic_core_model.sv
-computes exactly this equation, with V1 and V2 quadratic in temperature and the currents and delays linear.
+computes exactly this equation, with V1 and V2 quadratic in temperature and the currents and delays linear, and
+scales the period by 1 + s (vdd - vdd0), a supply term fitted at the corner's supply vdd0.
 
 Ports
 -----
@@ -181,7 +182,7 @@ two noise limits are half of the fast and fine figures at ss in the reading-nois
 Results
 -------
 
-The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 1852639,
+The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit d4d22f9,
 which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
 (capacitance only). The model rows come from the real-number model fitted at each corner by the model bench and
 run with pomtic_ctrl in Icarus.
@@ -312,9 +313,9 @@ run with pomtic_ctrl in Icarus.
      - flow bench, OpenROAD
 
 A blank cell is a corner that the row does not take. A 200-sample run of ``make mc`` on the extracted core of
-the same commit reads a spread of 1.48 %. The settled period of the extracted core lies between 11.0 and 27.3 us over the
-corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a supply ramp res overshoots its settled value by
-4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
+commit 1852639, whose circuits and layout are those of d4d22f9, reads a spread of 1.48 %. The settled period of the
+extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a
+supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
 
 Model
 -----
@@ -325,7 +326,8 @@ its drawn units, each copy held at V1 and then at V2. One run of the extracted c
 fitted ich over the slope of the rising ramp of cap, and the delays from cap crossing the core's own V1 or V2 to
 the osc edge. The ramp turns some 100 ns after each osc edge while the switches steer, so both delays are grown
 in their own ratio until the equation gives that run's period. The comparators, run at the core's thresholds and
-ramp rates, give only the temperature slopes of the delays. No run of the core at 0 or 70 C enters the fit.
+ramp rates, give only the temperature slopes of the delays. The supply term s is the relative slope of the
+core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the core at 0 or 70 C enters the fit.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +352,10 @@ ramp rates, give only the temperature slopes of the delays. No run of the core a
      - 428, 353 ns
      - 488, 424 ns
      - 357, 282 ns
+   * - Supply term s
+     - -0.144 %/V
+     - -0.416 %/V
+     - +0.162 %/V
    * - Period of the extracted core at 0 and 70 C
      - 20.148, 15.861 us
      - 27.267, 22.069 us
@@ -415,8 +421,8 @@ and 125 C, the fast corner its 1.32 V and -40 C.
 Curves
 ------
 
-The curves are drawn by doc/plot.py from the run folders of the clean-clone run on commit 1852639 and of the
-200-sample run of ``make mc`` on the same commit.
+The curves are drawn by doc/plot.py from the run folders of a clean-clone run and of the 200-sample run of
+``make mc``, both on commit 1852639, whose figures are the same as those of d4d22f9.
 
 .. figure:: period.png
 
