@@ -284,11 +284,11 @@ ich ran on Metal2 for 17.7 um beside charge_on_b and 9.6 um beside q, which brok
 each lower turn ich fell by about 80 mV, and the ramp stalled while the 55 nA copy refilled it: 5.3 fF times the
 0.24 V of supply range over 55 nA is 23 ns, against 22.7 ns measured. ich now has the bottom track to itself, with
 the static enable_b above it as a shield over its whole run, and the comparator's output bus runs 1.2 um above its
-tail bus instead of 0.5 um. The supply bench on the extracted core then reads 0.112 C at ff (from 0.483 C) and
-0.102 C at tt (from 0.205 C).
+tail bus instead of 0.5 um. The supply bench on the extracted core then read 0.112 C at ff (from 0.483 C) and 0.102
+C at tt (from 0.205 C), before the converter's start-up change, and the final design reads 0.106 and 0.103 C.
 
 At ss the old layout had hidden the schematic's own sensitivity, because the same couplings that added 0.4 C at
-ff happened to cancel it there. With them gone the extracted core reads 0.341 C at ss (0.088 C before), against
+ff happened to cancel it there. With them gone the extracted core reads 0.340 C at ss (0.088 C before), against
 0.232 C on the schematic. Deleting every rail-to-rail coupling of the new extracted netlist at ss moves the
 period change only from -25.3 to -24.2 ns, while deleting every coupling gives -11.9 ns. The rest of the
 extracted sensitivity at ss is load on the comparators' own nodes, which makes their delays longer, and the
