@@ -332,7 +332,8 @@ def main():
 
     # one core run at 27 C gives ceff and the delays on the core's own thresholds
     saved = ["v(osc)", "v(xcore.cap)", "v(xcore.v1)", "v(xcore.v2)"]
-    timing = fit.core_timing(core_run(folder, files, "core_27c", 27, 3.5, saved), vdd)
+    core_27c = core_run(folder, files, "core_27c", 27, 6.5, saved)
+    timing = fit.core_timing(core_27c, vdd)
     charge_27 = ich_fit[0]
     ceff = charge_27 / timing["slope"]
 
@@ -346,9 +347,11 @@ def main():
     first_ramp = ceff * v1_fit[0] / charge_27 + tu_0
     start = max(0.0, timing["first_edge"] - 1e-6 - first_ramp)
 
-    # the supply term from the core at 27 C at both ends of the supply range and at the corner's own supply
+    # the supply term from the core at 27 C at both ends of the supply range and at the corner's own supply,
+    # whose run is the one above
     supplies = sorted({round(supply, 3) for supply in SUPPLIES + [vdd]})
-    supply_periods = [fit.settled_period(core_run(folder, files, f"core_27c_{round(supply * 100)}", 27, 6.5,
+    supply_periods = [fit.settled_period(core_27c if supply == round(vdd, 3) else
+                                         core_run(folder, files, f"core_27c_{round(supply * 100)}", 27, 6.5,
                                                   ["v(osc)"], supply), supply) for supply in supplies]
     _, supply_slope = fit.relative_line(supplies, supply_periods, centre=vdd)
 
