@@ -182,7 +182,7 @@ two noise limits are half of the fast and fine figures at ss in the reading-nois
 Results
 -------
 
-The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit d4d22f9,
+The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 8a8945b,
 which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
 (capacitance only). The model rows come from the real-number model fitted at each corner by the model bench and
 run with pomtic_ctrl in Icarus.
@@ -313,7 +313,7 @@ run with pomtic_ctrl in Icarus.
      - flow bench, OpenROAD
 
 A blank cell is a corner that the row does not take. A 200-sample run of ``make mc`` on the extracted core of
-commit 1852639, whose circuits and layout are those of d4d22f9, reads a spread of 1.48 %. The settled period of the
+commit 1852639, whose circuits and layout are those of 8a8945b, reads a spread of 1.48 %. The settled period of the
 extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a
 supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
 
@@ -422,7 +422,7 @@ Curves
 ------
 
 The curves are drawn by doc/plot.py from the run folders of a clean-clone run and of the 200-sample run of
-``make mc``, both on commit 1852639, whose figures are the same as those of d4d22f9.
+``make mc``, both on commit 1852639, whose figures are the same as those of 8a8945b.
 
 .. figure:: period.png
 

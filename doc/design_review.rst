@@ -347,7 +347,7 @@ Design targets
 
 These are the project's margins, not rows of the specification. Figures at the corners come from a clean-clone
 run of .ci/run (``make test``, which runs ``signoff run`` on each configuration in signoff/) on the extracted
-core, on commit d4d22f9, and at the crossings from the table above.
+core, on commit 8a8945b, and at the crossings from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +385,7 @@ core, on commit d4d22f9, and at the crossings from the table above.
      - Met. It was 68.8 degrees before the nulling resistor went to 1.7 MOhm.
    * - sigma/mean of the period, 200 samples of ``make mc``
      - 1.6 %
-     - 1.48 % on the extracted core of commit 1852639, whose circuits and layout are those of d4d22f9, 90 %
+     - 1.48 % on the extracted core of commit 1852639, whose circuits and layout are those of 8a8945b, 90 %
        interval 1.37 % to 1.61 %
      - Met on the second of two attempts, with the upper end of the interval 0.01 % above the target.
        The first attempt, comparator input pairs and loads at twice the area, brought the comparator offset

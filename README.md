@@ -172,9 +172,9 @@ it. doc/datasheet.rst gives the same figures with the model's parameters, the re
 A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
 between 0 and 1 count on a correct design. The row of the core's own configuration, period_fast_window, holds the
 settled period of the extracted core between 4.9 and 29.7 us and reads 11.0 to 27.3 us over the corners. The
-figures come from a clean-clone run of .ci/run with an empty HOME on commit d4d22f9, which ended SIGNOFF PASS on
-both configurations and took 14.8 minutes on 8 cores against the project's aim of 30 minutes. Its longest parts
-were the benches of the rows (10.1 minutes) and the fault check (4.6 minutes). A 200-sample run of `make mc` on
+figures come from a clean-clone run of .ci/run with an empty HOME on commit 8a8945b, which ended SIGNOFF PASS on
+both configurations and took 15.0 minutes on 8 cores against the project's aim of 30 minutes. Its longest parts
+were the benches of the rows (10.7 minutes) and the fault check (4.1 minutes). A 200-sample run of `make mc` on
 commit 1852639, whose circuits and layout are the same (`signoff sim signoff/pomtic.toml period --corner tt
 --samples 200`), reads a spread of 1.48 %. doc/design_review.rst keeps it with the crossing runs and the project's
 design targets, where the supply shift misses the target of 0.15 C at ss.
