@@ -10,27 +10,36 @@ class MeasureError(ValueError):
 
 def read_wrdata(path):
     """Time and value columns of an ngspice wrdata file with one vector."""
-    times, values = [], []
+    times, (values,) = read_wrdata_vectors(path, 1)
+    return times, values
+
+
+def read_wrdata_vectors(path, vectors):
+    """Time and one value column a vector of an ngspice wrdata file, which repeats time before each vector."""
+    times, columns = [], [[] for _ in range(vectors)]
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 2:
-                raise MeasureError(f"{path}:{number}: expected two columns, found {len(words)}")
+            if len(words) != 2 * vectors:
+                raise MeasureError(f"{path}:{number}: expected {2 * vectors} columns, found {len(words)}")
             try:
-                time, value = float(words[0]), float(words[1])
+                numbers = [float(word) for word in words]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-            if not (math.isfinite(time) and math.isfinite(value)):
+            if not all(math.isfinite(value) for value in numbers):
                 raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()}")
-            if times and time < times[-1]:
+            if any(time != numbers[0] for time in numbers[2::2]):
+                raise MeasureError(f"{path}:{number}: the vectors have different times")
+            if times and numbers[0] < times[-1]:
                 raise MeasureError(f"{path}:{number}: time runs backwards")
-            times.append(time)
-            values.append(value)
+            times.append(numbers[0])
+            for column, value in zip(columns, numbers[1::2]):
+                column.append(value)
     if len(times) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
-    return times, values
+    return times, columns
 
 
 def rising_edges(times, values, threshold):

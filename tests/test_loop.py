@@ -13,11 +13,11 @@ import loop  # noqa: E402
 
 def test_loads_sum_every_capacitor_on_a_net():
     loads = loop.extracted_loads(CASES / "extracted.spice")
-    assert loads["xv2i_gate"] == pytest.approx(4.0e-15)
-    assert loads["xv2i_output"] == pytest.approx(2.0e-15)
-    assert loads["xv2i_tail"] == pytest.approx(4.0e-15)
-    assert loads["xv2i_diode"] == pytest.approx(3.0e-15)
-    assert loads["res"] == pytest.approx(31.0e-15)
+    assert loads["xv2i_gate"] == pytest.approx(4.0e-15, rel=1e-6, abs=0)
+    assert loads["xv2i_output"] == pytest.approx(2.0e-15, rel=1e-6, abs=0)
+    assert loads["xv2i_tail"] == pytest.approx(4.0e-15, rel=1e-6, abs=0)
+    assert loads["xv2i_diode"] == pytest.approx(3.0e-15, rel=1e-6, abs=0)
+    assert loads["res"] == pytest.approx(31.0e-15, rel=1e-6, abs=0)
 
 
 def test_other_subcircuits_are_not_counted():
