@@ -14,14 +14,38 @@ module pomtic_ctrl #(
     output logic             core_en,
     output logic [WIDTH-1:0] count,
     output logic             valid,
-    output logic             overflow
+    output logic             overflow,
+    input  logic             write,
+    input  logic [2:0]       address,
+    input  logic [WIDTH-1:0] write_data,
+    output logic [WIDTH-1:0] read_data,
+    output logic             alarm
 );
 
-  typedef enum logic [1:0] {
+  localparam int READING_WIDTH = 16;
+  // reading = 640 + 3200 (N10 - N) / (N10 - N60) in 1/64 C
+  localparam int OFFSET = 10 * 64;
+  localparam int SCALE = 50 * 64;
+  localparam int SPAN_MIN = 3000;
+  localparam int SPAN_MAX = 12000;
+  localparam int DIVISOR_WIDTH = $clog2(SPAN_MAX + 1);
+  // the quotient has one bit below 1/64 C for rounding
+  localparam int QUOTIENT_WIDTH = READING_WIDTH + 1;
+  localparam int FAST_SHIFT = K_FINE - K_FAST;
+  localparam int N_WIDTH = WIDTH + FAST_SHIFT;
+  localparam int NUMERATOR_WIDTH = N_WIDTH + $clog2(2 * SCALE);
+  localparam int STEP_WIDTH = $clog2(QUOTIENT_WIDTH + 2);
+  localparam int SUM_WIDTH = QUOTIENT_WIDTH + 2;
+
+  localparam logic [2:0] COUNT = 3'd0, READING = 3'd1, STATUS = 3'd2, TRIM_LOW = 3'd3, TRIM_HIGH = 3'd4,
+      ALARM_HIGH = 3'd5, ALARM_LOW = 3'd6;
+
+  typedef enum logic [2:0] {
     IDLE,
     SETTLE,
     ARM,
-    MEASURE
+    MEASURE,
+    DIVIDE
   } state_t;
 
   state_t state;
@@ -32,10 +56,51 @@ module pomtic_ctrl #(
   logic [K_FINE:0] periods;
   logic fine_held;
 
+  logic [WIDTH-1:0] trim_low;
+  logic [WIDTH-1:0] trim_high;
+  logic signed [READING_WIDTH-1:0] alarm_high;
+  logic signed [READING_WIDTH-1:0] alarm_low;
+  logic signed [READING_WIDTH-1:0] reading;
+  logic reading_valid;
+  logic trim_error;
+
+  logic [STEP_WIDTH-1:0] step;
+  logic [DIVISOR_WIDTH-1:0] remainder;
+  logic [QUOTIENT_WIDTH-1:0] quotient;
+  logic quotient_over;
+
   wire reset_n = reset_sync[1];
   wire osc_rise = osc_sync[1] & ~osc_sync[2];
   wire timeout = &timer;
   wire [K_FINE:0] target = fine_held ? (K_FINE + 1)'(1) << K_FINE : (K_FINE + 1)'(1) << K_FAST;
+
+  // numerator and divisor from the held count and the trims
+  wire [N_WIDTH-1:0] n = fine_held ? N_WIDTH'(cycles) : N_WIDTH'(cycles) << FAST_SHIFT;
+  wire signed [N_WIDTH+1:0] below = $signed({2'b0, trim_low}) - $signed({2'b0, n});
+  wire negative = below < 0;
+  wire [N_WIDTH-1:0] magnitude = negative ? N_WIDTH'(-below) : N_WIDTH'(below);
+  wire [NUMERATOR_WIDTH-1:0] numerator = NUMERATOR_WIDTH'(magnitude) * NUMERATOR_WIDTH'(2 * SCALE);
+  wire signed [WIDTH+1:0] span = $signed({2'b0, trim_low}) - $signed({2'b0, trim_high});
+  wire span_good = span >= SPAN_MIN && span <= SPAN_MAX;
+  wire [DIVISOR_WIDTH-1:0] divisor = span[DIVISOR_WIDTH-1:0];
+
+  // restoring division, one quotient bit a cycle after the load
+  wire [NUMERATOR_WIDTH-QUOTIENT_WIDTH-1:0] numerator_high = numerator[NUMERATOR_WIDTH-1:QUOTIENT_WIDTH];
+  wire [DIVISOR_WIDTH:0] partial = {remainder, numerator[QUOTIENT_WIDTH-step]};
+  wire fits = partial >= {1'b0, divisor};
+  wire last_step = step == STEP_WIDTH'(QUOTIENT_WIDTH + 1);
+
+  wire [QUOTIENT_WIDTH-1:0] rounded = QUOTIENT_WIDTH'((QUOTIENT_WIDTH + 1)'(quotient) + 1'b1 >> 1);
+  wire signed [SUM_WIDTH-1:0] sum = negative ? SUM_WIDTH'(OFFSET) - $signed({2'b0, rounded})
+                                             : SUM_WIDTH'(OFFSET) + $signed({2'b0, rounded});
+  wire too_high = !negative && (quotient_over || sum > SUM_WIDTH'(2 ** (READING_WIDTH - 1) - 1));
+  wire too_low = negative && (quotient_over || sum < -SUM_WIDTH'(2 ** (READING_WIDTH - 1)));
+  wire signed [READING_WIDTH-1:0] result = too_high ? {1'b0, {(READING_WIDTH - 1){1'b1}}}
+                                         : too_low ? {1'b1, {(READING_WIDTH - 1){1'b0}}}
+                                         : sum[READING_WIDTH-1:0];
+  wire result_good = span_good && !too_high && !too_low;
+
+  wire trim_write = write && (address == TRIM_LOW || address == TRIM_HIGH);
 
   // reset asserts at once and releases on clk_ref
   always_ff @(posedge clk_ref or negedge rst_n)
@@ -49,6 +114,34 @@ module pomtic_ctrl #(
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
+      trim_low <= '0;
+      trim_high <= '0;
+      alarm_high <= READING_WIDTH'(70 * 64);
+      alarm_low <= READING_WIDTH'(65 * 64);
+    end else if (write) begin
+      case (address)
+        TRIM_LOW: trim_low <= write_data;
+        TRIM_HIGH: trim_high <= write_data;
+        ALARM_HIGH: alarm_high <= write_data[READING_WIDTH-1:0];
+        ALARM_LOW: alarm_low <= write_data[READING_WIDTH-1:0];
+        default: ;
+      endcase
+    end
+
+  always_comb
+    case (address)
+      COUNT: read_data = count;
+      READING: read_data = WIDTH'($unsigned(reading));
+      STATUS: read_data = WIDTH'({alarm, trim_error, overflow, reading_valid});
+      TRIM_LOW: read_data = trim_low;
+      TRIM_HIGH: read_data = trim_high;
+      ALARM_HIGH: read_data = WIDTH'($unsigned(alarm_high));
+      ALARM_LOW: read_data = WIDTH'($unsigned(alarm_low));
+      default: read_data = '0;
+    endcase
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
       state <= IDLE;
       core_en <= 1'b0;
       timer <= '0;
@@ -58,6 +151,14 @@ module pomtic_ctrl #(
       count <= '0;
       valid <= 1'b0;
       overflow <= 1'b0;
+      reading <= '0;
+      reading_valid <= 1'b0;
+      trim_error <= 1'b1;
+      alarm <= 1'b0;
+      step <= '0;
+      remainder <= '0;
+      quotient <= '0;
+      quotient_over <= 1'b0;
     end else begin
       valid <= 1'b0;
       timer <= timeout ? timer : timer + 1'b1;
@@ -67,7 +168,6 @@ module pomtic_ctrl #(
             state <= SETTLE;
             core_en <= 1'b1;
             timer <= '0;
-            fine_held <= fine;
           end
 
         SETTLE:
@@ -78,36 +178,70 @@ module pomtic_ctrl #(
             state <= ARM;
           end
 
+        // fine and run are taken at the edge that starts the count
         ARM:
           if (!run) begin
             state <= IDLE;
             core_en <= 1'b0;
           end else if (timeout) begin
-            state <= ARM;
             timer <= '0;
-            fine_held <= fine;
             count <= '1;
             valid <= 1'b1;
             overflow <= 1'b1;
           end else if (osc_rise) begin
             state <= MEASURE;
+            fine_held <= fine;
             cycles <= '0;
             periods <= '0;
           end
 
         MEASURE: begin
           cycles <= cycles + 1'b1;
-          if (timeout || osc_rise && periods + 1'b1 == target) begin
-            if (run) state <= ARM;
-            else state <= IDLE;
+          if (timeout) begin
+            if (!run) state <= IDLE;
+            else state <= ARM;
             core_en <= run;
             timer <= '0;
-            fine_held <= fine;
-            count <= timeout ? '1 : cycles + 1'b1;
+            count <= '1;
             valid <= 1'b1;
-            overflow <= timeout;
+            overflow <= 1'b1;
+          end else if (osc_rise && periods + 1'b1 == target) begin
+            state <= DIVIDE;
+            core_en <= run;
+            step <= '0;
           end else if (osc_rise) begin
             periods <= periods + 1'b1;
+          end
+        end
+
+        // a trim write restarts the division, so the reading uses the trims held at valid
+        DIVIDE: begin
+          core_en <= core_en & run;
+          step <= step + 1'b1;
+          if (trim_write) begin
+            step <= '0;
+          end else if (step == '0) begin
+            remainder <= numerator_high[DIVISOR_WIDTH-1:0];
+            quotient_over <= numerator_high >= (NUMERATOR_WIDTH - QUOTIENT_WIDTH)'(divisor);
+          end else if (!last_step) begin
+            remainder <= fits ? DIVISOR_WIDTH'(partial - divisor) : partial[DIVISOR_WIDTH-1:0];
+            quotient <= {quotient[QUOTIENT_WIDTH-2:0], fits};
+          end else begin
+            if (run && core_en) state <= ARM;
+            else begin
+              state <= IDLE;
+              core_en <= 1'b0;
+            end
+            timer <= '0;
+            count <= cycles;
+            valid <= 1'b1;
+            overflow <= 1'b0;
+            if (span_good) reading <= result;
+            reading_valid <= result_good;
+            trim_error <= !result_good;
+            if (!result_good) alarm <= 1'b0;
+            else if (result >= alarm_high) alarm <= 1'b1;
+            else if (result <= alarm_low) alarm <= 1'b0;
           end
         end
 
