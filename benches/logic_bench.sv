@@ -14,7 +14,14 @@ module logic_bench;
   // a bound on any wait for valid
   localparam int LIMIT = WATCHDOG_EDGES + 16;
   // the rtl's state encoding, read only to place a case in the state that it needs
-  localparam logic [1:0] IDLE = 2'd0, SETTLE = 2'd1, ARM = 2'd2, MEASURE = 2'd3;
+  localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, MEASURE = 3'd3, DIVIDE = 3'd4;
+  // the load, 17 quotient bits and the edge that ends the division
+  localparam int DIVIDE_CYCLES = 19;
+  localparam logic [2:0] COUNT = 3'd0, READING = 3'd1, STATUS = 3'd2, TRIM_LOW = 3'd3, TRIM_HIGH = 3'd4,
+      ALARM_HIGH = 3'd5, ALARM_LOW = 3'd6, UNUSED = 3'd7;
+  localparam int ALARM_HIGH_RESET = 70 * 64;
+  localparam int ALARM_LOW_RESET = 65 * 64;
+  localparam logic [3:0] TRIM_ERROR_ONLY = 4'b0100;
 
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
@@ -22,16 +29,27 @@ module logic_bench;
   logic fine = 1'b0;
   real temperature = 35.0;
 
-  // osc mux, the model's osc or a level forced by the bench
+  // a slow square wave in place of osc, for counts that the model cannot reach
+  logic slowing = 1'b0;
+  logic slow_clock = 1'b0;
+  always #20000 slow_clock = ~slow_clock;
+
+  // osc mux, the model's osc, a level forced by the bench or the slow wave
   logic forcing = 1'b0;
   logic forced = 1'b0;
   wire model_osc;
-  wire osc = forcing ? forced : model_osc;
+  wire osc = slowing ? slow_clock : forcing ? forced : model_osc;
+
+  logic write = 1'b0;
+  logic [2:0] address = COUNT;
+  logic [WIDTH-1:0] write_data = '0;
 
   wire core_en;
   wire [WIDTH-1:0] count;
   wire valid;
   wire overflow;
+  wire [WIDTH-1:0] read_data;
+  wire alarm;
 
   always #(CLOCK_NS / 2) clk_ref = ~clk_ref;
 
@@ -53,7 +71,12 @@ module logic_bench;
       .core_en(core_en),
       .count(count),
       .valid(valid),
-      .overflow(overflow)
+      .overflow(overflow),
+      .write(write),
+      .address(address),
+      .write_data(write_data),
+      .read_data(read_data),
+      .alarm(alarm)
   );
 
   // monitor, 100 ns after each rising edge, so the cases read it settled at the falling edge
@@ -71,6 +94,15 @@ module logic_bench;
   logic overflow_before = 1'b0;
   logic [WIDTH-1:0] count_before = '0;
   bit reset_seen = 1'b1;
+  // the edge that ends a count and starts the division, and the osc edge that ended the count
+  longint divide_edge = -1;
+  real divide_time = 0.0;
+  real counted_osc_time = 0.0;
+  logic [2:0] state_before = IDLE;
+  // internal registers, read only to check that they change with valid alone
+  logic [15:0] reading_before = '0;
+  logic [3:0] status_before = TRIM_ERROR_ONLY;
+  wire [3:0] status = {dut.alarm, dut.trim_error, dut.overflow, dut.reading_valid};
 
   always @(posedge clk_ref) edges++;
   always @(posedge valid) valid_time = $realtime;
@@ -86,13 +118,23 @@ module logic_bench;
     end
     if (core_en && !core_en_before) enable_rise_edge = edges;
     if (!core_en && core_en_before) enable_fall_edge = edges;
-    // count and overflow change only with valid, or in reset
-    if (!valid && !reset_seen && rst_n && (count !== count_before || overflow !== overflow_before)) unheld_changes++;
+    if (dut.state == DIVIDE && state_before != DIVIDE) begin
+      divide_edge = edges;
+      divide_time = $realtime - 100;
+      counted_osc_time = osc_rise_time;
+    end
+    // count, overflow, reading, status and alarm change only with valid, or in reset
+    if (!valid && !reset_seen && rst_n && (count !== count_before || overflow !== overflow_before
+        || dut.reading !== reading_before || status !== status_before || alarm !== status[3]))
+      unheld_changes++;
     reset_seen = !rst_n;
     valid_before = valid;
     core_en_before = core_en;
     overflow_before = overflow;
     count_before = count;
+    state_before = dut.state;
+    reading_before = dut.reading;
+    status_before = status;
   end
 
   int cases = 0;
@@ -104,8 +146,12 @@ module logic_bench;
   real fast_us_70c = 0.0;
   longint watchdog_cycles = -1;
 
+  // set by a case whose register write restarts the division
+  bit restarted = 1'b0;
+
   task automatic start_case(input string name);
     case_name = name;
+    restarted = 1'b0;
     case_reason = "";
     case_errors = 0;
   endtask
@@ -156,7 +202,7 @@ module logic_bench;
     end
   endtask
 
-  task automatic wait_state(input logic [1:0] state, input int limit, output bit seen);
+  task automatic wait_state(input logic [2:0] state, input int limit, output bit seen);
     seen = 1'b0;
     for (int i = 0; i < limit && !seen; i++) begin
       @(negedge clk_ref);
@@ -177,10 +223,14 @@ module logic_bench;
   task automatic check_good_end(input bit setting, input string what);
     real latency;
     check_count(setting, what);
-    // two synchroniser stages and the edge that acts put valid 2 to 3 cycles after the last counted osc edge
-    latency = valid_time - osc_rise_time;
+    // two synchroniser stages and the edge that acts end the count 2 to 3 cycles after the last counted osc
+    // edge, and valid follows when the division ends
+    latency = divide_time - counted_osc_time;
     if (latency <= 2 * CLOCK_NS || latency > 3 * CLOCK_NS)
-      fail_in(what, $sformatf("valid %.1f ns after the last osc edge, not 2 to 3 cycles", latency));
+      fail_in(what, $sformatf("count ended %.1f ns after the last osc edge, not 2 to 3 cycles", latency));
+    if (!restarted && valid_edge - divide_edge != DIVIDE_CYCLES)
+      fail_in(what, $sformatf("valid %0d cycles after the count ended, not %0d", valid_edge - divide_edge,
+                              DIVIDE_CYCLES));
     if (overflow !== 1'b0) fail_in(what, $sformatf("overflow %b after a good conversion", overflow));
     @(negedge clk_ref);
     if (valid !== 1'b0) fail_in(what, "valid high for more than one cycle");
@@ -301,7 +351,7 @@ module logic_bench;
   endtask
 
   // run lowered before counting: abandoned at the next edge
-  task automatic abandon_case(input logic [1:0] state, input int after, input string name);
+  task automatic abandon_case(input logic [2:0] state, input int after, input string name);
     bit seen;
     longint pulses;
     logic [WIDTH-1:0] count_then;
@@ -321,7 +371,7 @@ module logic_bench;
     end_case;
   endtask
 
-  // run lowered while counting: the conversion completes, then core_en falls with valid
+  // run lowered while counting: the count completes, core_en falls when it ends, and valid follows
   task automatic measure_case(input bit setting, input string name);
     bit seen;
     start_case(name);
@@ -337,7 +387,7 @@ module logic_bench;
     if (!seen) fail("no valid after run fell while counting");
     else begin
       if (core_en !== 1'b0) fail("core_en high after the last conversion");
-      if (enable_fall_edge != valid_edge) fail("core_en did not fall with valid");
+      if (enable_fall_edge != divide_edge) fail("core_en did not fall when the count ended");
       check_good_end(setting, "");
       check_quiet(2 * period_cycles(), "");
     end
