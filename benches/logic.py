@@ -1,5 +1,3 @@
-"""Self-checking bench of pomtic_ctrl around the core model in Icarus (benches/logic_bench.sv)."""
-
 import argparse
 import os
 import re
@@ -12,7 +10,7 @@ SOURCES = [ROOT / "rtl" / "pomtic_ctrl.sv", ROOT / "model" / "pomtic_core_model.
 TOP = "logic_bench"
 MARKER = "logic bench end"
 CASES = (
-    "reset_values", "run_low_idle",
+    "reset_values", "untrimmed_fast_70c", "untrimmed_fine_70c", "registers_walk", "run_low_idle",
     "count_fast_0c", "count_fast_35c", "count_fast_70c", "count_fine_0c", "count_fine_35c", "count_fine_70c",
     "repeat_fast_35c", "repeat_fine_70c", "settle_64_cycles",
     "run_low_settle", "run_low_first_edge", "run_low_measure_fast", "run_low_measure_fine",
@@ -21,9 +19,17 @@ CASES = (
     "stopped_high_fast", "stopped_low_fast", "stopped_high_fine", "stopped_low_fine", "overflow_cleared",
     "run_low_held_low_fast", "run_low_held_low_fine", "run_low_held_high_fast", "run_low_held_high_fine",
     "run_low_stopped_fast", "run_low_stopped_fine",
-    "reset_while_counting", "reset_at_valid", "outputs_held",
+    "reset_while_counting", "reset_at_valid",
+    "trim_from_model", "reading_fine_0c", "reading_fine_35c", "reading_fine_70c",
+    "reading_fast_0c", "reading_fast_35c", "reading_fast_70c", "alarm_ramp_fast",
+    "write_while_counting", "write_trim_while_dividing", "write_trim_at_division_end", "write_alarm_while_dividing",
+    "trim_equal", "trim_swapped", "trim_near_equal", "trim_span_2999", "trim_span_3000", "trim_span_12000",
+    "trim_span_12001", "trim_span_30000", "saturate_high_wide_quotient", "saturate_high_past_range",
+    "saturate_low_past_range", "saturate_low_wide_quotient", "trim_restored", "overflow_keeps_reading",
+    "fine_raised_at_valid", "fine_lowered_at_valid", "run_lowered_at_valid_fast", "run_lowered_at_valid_fine",
+    "reset_clears_trims", "outputs_held",
 )
-FIGURES = ("cases", "failures", "fast_us_0c", "fast_us_70c", "watchdog_cycles")
+FIGURES = ("cases", "failures", "fast_us_0c", "fast_us_70c", "watchdog_cycles", "division_cycles")
 CASE = re.compile(r"case (\w+) (PASS|FAIL)(?: (\S.*))?")
 FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 
@@ -113,6 +119,8 @@ def main(argv):
     print(f"fast_us_0c = {values['fast_us_0c']:.2f}")
     print(f"fast_us_70c = {values['fast_us_70c']:.2f}")
     print(f"watchdog_cycles = {values['watchdog_cycles']:.0f}")
+    # from the end of a count to valid
+    print(f"division_cycles = {values['division_cycles']:.0f}")
 
 
 if __name__ == "__main__":

@@ -145,6 +145,7 @@ module logic_bench;
   real fast_us_0c = 0.0;
   real fast_us_70c = 0.0;
   longint watchdog_cycles = -1;
+  longint division_cycles = -1;
 
   // set by a case whose register write restarts the division
   bit restarted = 1'b0;
@@ -228,6 +229,7 @@ module logic_bench;
     latency = divide_time - counted_osc_time;
     if (latency <= 2 * CLOCK_NS || latency > 3 * CLOCK_NS)
       fail_in(what, $sformatf("count ended %.1f ns after the last osc edge, not 2 to 3 cycles", latency));
+    if (!restarted && division_cycles < 0) division_cycles = valid_edge - divide_edge;
     if (!restarted && valid_edge - divide_edge != DIVIDE_CYCLES)
       fail_in(what, $sformatf("valid %0d cycles after the count ended, not %0d", valid_edge - divide_edge,
                               DIVIDE_CYCLES));
@@ -580,8 +582,15 @@ module logic_bench;
   endtask
 
   task automatic check_reset_values(input string what);
-    if (core_en !== 1'b0 || count !== '0 || valid !== 1'b0 || overflow !== 1'b0)
-      fail_in(what, $sformatf("core_en %b count %0d valid %b overflow %b", core_en, count, valid, overflow));
+    logic [WIDTH-1:0] value;
+    if (core_en !== 1'b0 || count !== '0 || valid !== 1'b0 || overflow !== 1'b0 || alarm !== 1'b0)
+      fail_in(what, $sformatf("core_en %b count %0d valid %b overflow %b alarm %b", core_en, count, valid, overflow,
+                              alarm));
+    for (int where = 0; where < 8; where++) begin
+      read_register(where[2:0], value);
+      if (value !== reset_value(where[2:0]))
+        fail_in(what, $sformatf("register %0d reads %0h, not %0h", where, value, reset_value(where[2:0])));
+    end
   endtask
 
   // rst_n falls between edges, then a conversion after release
@@ -620,6 +629,510 @@ module logic_bench;
     end_case;
   endtask
 
+
+  // register port, from a falling edge: the write is taken at the next rising edge
+  task automatic write_register(input logic [2:0] where, input logic [WIDTH-1:0] value);
+    address = where;
+    write_data = value;
+    write = 1'b1;
+    @(negedge clk_ref);
+    write = 1'b0;
+  endtask
+
+  // the port is combinational, so a read needs no clock edge
+  task automatic read_register(input logic [2:0] where, output logic [WIDTH-1:0] value);
+    address = where;
+    #1;
+    value = read_data;
+  endtask
+
+  function automatic logic [WIDTH-1:0] reset_value(input logic [2:0] where);
+    case (where)
+      STATUS: return WIDTH'(TRIM_ERROR_ONLY);
+      ALARM_HIGH: return WIDTH'(ALARM_HIGH_RESET);
+      ALARM_LOW: return WIDTH'(ALARM_LOW_RESET);
+      default: return '0;
+    endcase
+  endfunction
+
+  function automatic logic [WIDTH-1:0] writable_bits(input logic [2:0] where);
+    case (where)
+      TRIM_LOW, TRIM_HIGH: return '1;
+      ALARM_HIGH, ALARM_LOW: return WIDTH'(16'hffff);
+      default: return '0;
+    endcase
+  endfunction
+
+  // what the bench last wrote
+  longint trim_low_value = 0;
+  longint trim_high_value = 0;
+  int alarm_high_value = ALARM_HIGH_RESET;
+  int alarm_low_value = ALARM_LOW_RESET;
+  // the trims from the model's conversions at 10 and 60 C
+  longint model_low = 0;
+  longint model_high = 0;
+
+  // the registers as read after the last valid
+  logic [WIDTH-1:0] counted;
+  logic signed [15:0] reading_read;
+  logic [3:0] status_read;
+
+  task automatic read_results(input string what);
+    logic [WIDTH-1:0] value;
+    read_register(COUNT, value);
+    if (value !== count) fail_in(what, $sformatf("count register %0d, count port %0d", value, count));
+    counted = value;
+    read_register(READING, value);
+    if (value[WIDTH-1:16] !== '0) fail_in(what, $sformatf("reading register %0h has bits above 16", value));
+    reading_read = value[15:0];
+    read_register(STATUS, value);
+    if (value[WIDTH-1:4] !== '0) fail_in(what, $sformatf("status register %0h has bits above 4", value));
+    status_read = value[3:0];
+    if (status_read[3] !== alarm) fail_in(what, "alarm port and status bit differ");
+    if (status_read[1] !== overflow) fail_in(what, "overflow port and status bit differ");
+  endtask
+
+  task automatic load_trims(input longint low, input longint high, input string what);
+    logic [WIDTH-1:0] value;
+    write_register(TRIM_LOW, WIDTH'(low));
+    write_register(TRIM_HIGH, WIDTH'(high));
+    trim_low_value = low;
+    trim_high_value = high;
+    read_register(TRIM_LOW, value);
+    if (value !== WIDTH'(low)) fail_in(what, $sformatf("trim_low reads %0d after %0d", value, low));
+    read_register(TRIM_HIGH, value);
+    if (value !== WIDTH'(high)) fail_in(what, $sformatf("trim_high reads %0d after %0d", value, high));
+  endtask
+
+  task automatic load_alarm(input int high, input int low);
+    write_register(ALARM_HIGH, WIDTH'(16'(high)));
+    write_register(ALARM_LOW, WIDTH'(16'(low)));
+    alarm_high_value = high;
+    alarm_low_value = low;
+  endtask
+
+  function automatic real absolute(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // reading = 10 C + 50 C (N - N10) / (N60 - N10) in 1/64 C, with N = 32 counts in the fast setting
+  function automatic real formula(input longint number, input bit setting, input longint low, input longint high);
+    real n;
+    n = setting ? real'(number) : real'(number) * (1 << (K_FINE - K_FAST));
+    return 640.0 + 3200.0 * (n - low) / (high - low);
+  endfunction
+
+  // the model's periods at 10, 60 and T through the same straight line
+  function automatic real line_temperature(input real celsius);
+    return 10.0 + 50.0 * (model.period(celsius) - model.period(10.0)) / (model.period(60.0) - model.period(10.0));
+  endfunction
+
+  // the registers after a conversion against the trims and thresholds written, the reading before it and the
+  // alarm before it
+  task automatic check_reading(input bit setting, input bit expect_error, input logic signed [15:0] previous,
+                               input logic previous_alarm, input string what);
+    real exact;
+    longint span;
+    bit good;
+    logic signed [15:0] expected;
+    logic expected_alarm;
+    read_results(what);
+    span = trim_low_value - trim_high_value;
+    good = 1'b0;
+    expected = previous;
+    if (span >= 3000 && span <= 12000) begin
+      exact = formula(counted, setting, trim_low_value, trim_high_value);
+      if (exact >= 32767.5) expected = 16'sh7fff;
+      else if (exact < -32768.5) expected = -16'sh8000;
+      else begin
+        good = 1'b1;
+        if (absolute(reading_read - exact) > 0.5 + 1e-9)
+          fail_in(what, $sformatf("reading %0d against %.3f, not rounded to the nearest step", reading_read, exact));
+      end
+    end
+    if (!good && reading_read !== expected)
+      fail_in(what, $sformatf("reading %0d with a trim error, not %0d", reading_read, expected));
+    if (good == expect_error) fail_in(what, $sformatf("the case expects a trim error %b", expect_error));
+    if (!good) expected_alarm = 1'b0;
+    else if (reading_read >= alarm_high_value) expected_alarm = 1'b1;
+    else if (reading_read <= alarm_low_value) expected_alarm = 1'b0;
+    else expected_alarm = previous_alarm;
+    if (status_read !== {expected_alarm, !good, 1'b0, good})
+      fail_in(what, $sformatf("status %b, not %b", status_read, {expected_alarm, !good, 1'b0, good}));
+  endtask
+
+  // one conversion from the core off, with the registers checked
+  task automatic convert_and_check(input bit setting, input real celsius, input bit expect_error, input string what);
+    logic signed [15:0] previous;
+    logic previous_alarm;
+    real time_us;
+    read_results(what);
+    previous = reading_read;
+    previous_alarm = status_read[3];
+    convert_from_off(setting, celsius, what, time_us);
+    check_reading(setting, expect_error, previous, previous_alarm, what);
+  endtask
+
+  task automatic untrimmed_case(input bit setting, input string name);
+    start_case(name);
+    convert_and_check(setting, 70.0, 1'b1, "");
+    if (status_read !== TRIM_ERROR_ONLY || reading_read !== 0 || alarm !== 1'b0)
+      fail($sformatf("status %b reading %0d alarm %b with no trim", status_read, reading_read, alarm));
+    end_case;
+  endtask
+
+  // walking ones and zeros through every address, with every register read after each write
+  task automatic walk_case;
+    logic [WIDTH-1:0] expected[8];
+    logic [WIDTH-1:0] value;
+    logic [WIDTH-1:0] pattern;
+    start_case("registers_walk");
+    settle_off;
+    for (int where = 0; where < 8; where++) begin
+      read_register(where[2:0], value);
+      expected[where] = value;
+    end
+    if (expected[UNUSED] !== '0) fail($sformatf("unused address reads %0h", expected[UNUSED]));
+    expected[UNUSED] = '0;
+    for (int where = 0; where < 8; where++)
+      for (int ones = 1; ones >= 0; ones--)
+        for (int position = 0; position < WIDTH; position++) begin
+          pattern = WIDTH'(1) << position;
+          if (ones == 0) pattern = ~pattern;
+          write_register(where[2:0], pattern);
+          expected[where] = expected[where] & ~writable_bits(where[2:0]) | pattern & writable_bits(where[2:0]);
+          for (int other = 0; other < 8; other++) begin
+            read_register(other[2:0], value);
+            if (value !== expected[other])
+              fail($sformatf("register %0d reads %0h after %0h written to %0d, not %0h", other, value, pattern,
+                             where, expected[other]));
+          end
+        end
+    load_trims(0, 0, "restoring,");
+    load_alarm(ALARM_HIGH_RESET, ALARM_LOW_RESET);
+    for (int where = 0; where < 8; where++) begin
+      read_register(where[2:0], value);
+      if (writable_bits(where[2:0]) != '0) expected[where] = reset_value(where[2:0]);
+      if (value !== expected[where]) fail($sformatf("register %0d reads %0h after the walk", where, value));
+    end
+    end_case;
+  endtask
+
+  // production trim: fine conversions at 10 and 60 C
+  task automatic trim_case;
+    real time_us;
+    start_case("trim_from_model");
+    convert_from_off(1'b1, 10.0, "10 C,", time_us);
+    model_low = count;
+    convert_from_off(1'b1, 60.0, "60 C,", time_us);
+    model_high = count;
+    load_trims(model_low, model_high, "");
+    if (model_low - model_high < 3000 || model_low - model_high > 12000)
+      fail($sformatf("trims %0d and %0d outside the window", model_low, model_high));
+    end_case;
+  endtask
+
+  // the reading follows the model's own two-point line within one count of the setting, one count of each trim
+  // and the rounding, so it lies within the two-point error plus those counts of the temperature
+  task automatic reading_case(input bit setting, input real celsius, input string name);
+    real allowed;
+    real line;
+    start_case(name);
+    convert_and_check(setting, celsius, 1'b0, "");
+    allowed = 50.0 * ((setting ? 1.0 : 1 << (K_FINE - K_FAST)) + 2.0) / (trim_low_value - trim_high_value)
+              + 0.5 / 64.0;
+    line = line_temperature(celsius);
+    if (absolute(reading_read / 64.0 - line) > allowed)
+      fail($sformatf("reading %.4f C at %.1f C against the model's line at %.4f C, more than %.4f C off",
+                     reading_read / 64.0, celsius, line, allowed));
+    end_case;
+  endtask
+
+  // the fast setting with run held high over a rising and falling temperature
+  task automatic alarm_ramp_case;
+    real ramp[12];
+    logic signed [15:0] previous;
+    logic previous_alarm;
+    bit seen;
+    int rises;
+    int falls;
+    bit high_in_band;
+    bit low_in_band;
+    start_case("alarm_ramp_fast");
+    ramp = '{60.0, 66.0, 68.0, 69.0, 71.5, 73.0, 69.0, 67.0, 66.0, 63.5, 62.0, 60.0};
+    rises = 0;
+    falls = 0;
+    high_in_band = 1'b0;
+    low_in_band = 1'b0;
+    settle_off;
+    read_results("");
+    fine = 1'b0;
+    temperature = ramp[0];
+    run = 1'b1;
+    foreach (ramp[i]) begin
+      previous = reading_read;
+      previous_alarm = status_read[3];
+      wait_valid(LIMIT, seen);
+      if (!seen) begin
+        fail($sformatf("no valid at %.1f C", ramp[i]));
+        break;
+      end
+      check_good_end(1'b0, $sformatf("at %.1f C,", ramp[i]));
+      if (i + 1 < $size(ramp)) temperature = ramp[i+1];
+      check_reading(1'b0, 1'b0, previous, previous_alarm, $sformatf("at %.1f C,", ramp[i]));
+      // the alarm may be high from the case before
+      if (i == 0 && status_read[3]) fail($sformatf("alarm high at %.1f C", ramp[i]));
+      if (i > 0 && status_read[3] && !previous_alarm) rises++;
+      if (i > 0 && !status_read[3] && previous_alarm) falls++;
+      if (reading_read > alarm_low_value && reading_read < alarm_high_value) begin
+        if (status_read[3]) high_in_band = 1'b1;
+        else low_in_band = 1'b1;
+      end
+    end
+    lower_run_and_check_off("");
+    if (rises != 1 || falls != 1) fail($sformatf("the alarm rose %0d and fell %0d times over the ramp", rises, falls));
+    if (!high_in_band || !low_in_band) fail("no reading between the thresholds with the alarm both high and low");
+    end_case;
+  endtask
+
+  // registers written while counting: the division takes the trims and thresholds written
+  task automatic write_while_counting_case;
+    logic signed [15:0] previous;
+    logic previous_alarm;
+    bit seen;
+    start_case("write_while_counting");
+    settle_off;
+    read_results("");
+    previous = reading_read;
+    previous_alarm = status_read[3];
+    temperature = 35.0;
+    fine = 1'b1;
+    run = 1'b1;
+    wait_state(MEASURE, 300, seen);
+    cycles(10 * period_cycles());
+    load_trims(model_low + 200, model_high + 200, "");
+    load_alarm(20 * 64, 15 * 64);
+    if (!seen || dut.state !== MEASURE) fail("not counting when the registers were written");
+    wait_valid(LIMIT, seen);
+    if (!seen) fail("no valid");
+    else begin
+      run = 1'b0;
+      check_good_end(1'b1, "");
+      check_reading(1'b1, 1'b0, previous, previous_alarm, "");
+      if (alarm !== 1'b1) fail("the alarm did not follow the threshold written while counting");
+    end
+    load_trims(model_low, model_high, "restoring,");
+    load_alarm(ALARM_HIGH_RESET, ALARM_LOW_RESET);
+    end_case;
+  endtask
+
+  // a trim written during the division restarts it, so valid follows the write by a whole division
+  task automatic write_while_dividing_case(input int after, input string name);
+    logic signed [15:0] previous;
+    logic previous_alarm;
+    longint pulses;
+    longint write_edge;
+    bit seen;
+    start_case(name);
+    restarted = 1'b1;
+    settle_off;
+    read_results("");
+    previous = reading_read;
+    previous_alarm = status_read[3];
+    temperature = 35.0;
+    fine = 1'b0;
+    run = 1'b1;
+    wait_state(DIVIDE, 3000, seen);
+    pulses = valid_pulses;
+    cycles(after - 1);
+    write_register(TRIM_LOW, WIDTH'(model_low + 300));
+    trim_low_value = model_low + 300;
+    write_edge = edges;
+    if (!seen || write_edge - divide_edge != after)
+      fail($sformatf("the write was taken %0d cycles after the count ended, not %0d", write_edge - divide_edge, after));
+    wait_valid(LIMIT, seen);
+    if (!seen) fail("no valid");
+    else begin
+      run = 1'b0;
+      if (valid_edge - write_edge != DIVIDE_CYCLES || valid_pulses != pulses + 1)
+        fail($sformatf("valid %0d cycles after the trim write and %0d pulses, not %0d and one",
+                       valid_edge - write_edge, valid_pulses - pulses, DIVIDE_CYCLES));
+      check_good_end(1'b0, "");
+      check_reading(1'b0, 1'b0, previous, previous_alarm, "");
+    end
+    load_trims(model_low, model_high, "restoring,");
+    end_case;
+  endtask
+
+  // thresholds and read-only addresses written during the division: no restart, and the alarm takes the threshold
+  task automatic write_alarm_while_dividing_case;
+    logic signed [15:0] previous;
+    logic previous_alarm;
+    bit seen;
+    start_case("write_alarm_while_dividing");
+    settle_off;
+    read_results("");
+    previous = reading_read;
+    previous_alarm = status_read[3];
+    temperature = 35.0;
+    fine = 1'b0;
+    run = 1'b1;
+    wait_state(DIVIDE, 3000, seen);
+    cycles(3);
+    load_alarm(20 * 64, 15 * 64);
+    write_register(COUNT, '1);
+    write_register(READING, '1);
+    write_register(STATUS, '1);
+    write_register(UNUSED, '1);
+    if (!seen || dut.state !== DIVIDE) fail("not dividing when the registers were written");
+    wait_valid(LIMIT, seen);
+    if (!seen) fail("no valid");
+    else begin
+      run = 1'b0;
+      check_good_end(1'b0, "");
+      check_reading(1'b0, 1'b0, previous, previous_alarm, "");
+      if (alarm !== 1'b1) fail("the alarm did not follow the threshold written during the division");
+    end
+    load_alarm(ALARM_HIGH_RESET, ALARM_LOW_RESET);
+    end_case;
+  endtask
+
+  // trims against the window, one fast conversion at 35 C each
+  task automatic trim_window_case(input longint low, input longint high, input bit expect_error, input string name);
+    start_case(name);
+    load_trims(low, high, "");
+    convert_and_check(1'b0, 35.0, expect_error, "");
+    end_case;
+  endtask
+
+  // a fast count of 2560 from a 40 us square wave: N = 81920 against N10 = 4000 gives a quotient beyond 17 bits
+  task automatic slow_osc_case;
+    logic signed [15:0] previous;
+    logic previous_alarm;
+    bit seen;
+    start_case("saturate_low_wide_quotient");
+    settle_off;
+    load_trims(4000, 1000, "");
+    read_results("");
+    previous = reading_read;
+    previous_alarm = status_read[3];
+    slowing = 1'b1;
+    fine = 1'b0;
+    run = 1'b1;
+    wait_valid(LIMIT, seen);
+    run = 1'b0;
+    if (!seen) fail("no valid");
+    else begin
+      if (count > 2561 || count < 2559) fail($sformatf("count %0d from the 40 us wave", count));
+      @(negedge clk_ref);
+      check_reading(1'b0, 1'b1, previous, previous_alarm, "");
+      if (reading_read !== -16'sh8000) fail($sformatf("reading %0d, not saturated low", reading_read));
+    end
+    slowing = 1'b0;
+    load_trims(model_low, model_high, "restoring,");
+    end_case;
+  endtask
+
+  // an overflowed conversion keeps the reading, the alarm and the status beside the overflow flag
+  task automatic overflow_keeps_reading_case;
+    logic signed [15:0] reading_then;
+    logic [3:0] status_then;
+    bit seen;
+    start_case("overflow_keeps_reading");
+    load_alarm(20 * 64, 15 * 64);
+    convert_and_check(1'b0, 35.0, 1'b0, "before,");
+    reading_then = reading_read;
+    status_then = status_read;
+    if (status_then !== 4'b1001) fail($sformatf("status %b before the watchdog, not the alarm and a valid reading",
+                                                status_then));
+    forcing = 1'b1;
+    forced = 1'b0;
+    cycles(8);
+    run = 1'b1;
+    wait_valid(LIMIT, seen);
+    run = 1'b0;
+    if (!seen) fail("no valid from the watchdog");
+    else begin
+      @(negedge clk_ref);
+      read_results("");
+      if (count !== SATURATED || reading_read !== reading_then || status_read !== (status_then | 4'b0010))
+        fail($sformatf("count %0d reading %0d status %b after the watchdog", count, reading_read, status_read));
+    end
+    forcing = 1'b0;
+    load_alarm(ALARM_HIGH_RESET, ALARM_LOW_RESET);
+    convert_and_check(1'b0, 35.0, 1'b0, "after,");
+    end_case;
+  endtask
+
+  // DR14: fine changed at valid acts on the very next conversion
+  task automatic fine_at_valid_case(input bit setting, input string name);
+    bit seen;
+    start_case(name);
+    settle_off;
+    temperature = 35.0;
+    fine = setting;
+    run = 1'b1;
+    wait_valid(LIMIT, seen);
+    if (!seen) fail("no valid");
+    else begin
+      fine = !setting;
+      check_good_end(setting, "first conversion,");
+      wait_valid(LIMIT, seen);
+      if (!seen) fail("no valid for the next conversion");
+      else begin
+        if (core_en !== 1'b1) fail("core_en fell with run high");
+        check_good_end(!setting, "next conversion,");
+      end
+    end
+    lower_run_and_check_off("");
+    end_case;
+  endtask
+
+  // DR14: run lowered at valid turns the core off at the next edge, with no further count
+  task automatic run_at_valid_case(input bit setting, input string name);
+    bit seen;
+    start_case(name);
+    settle_off;
+    temperature = 35.0;
+    fine = setting;
+    run = 1'b1;
+    wait_valid(LIMIT, seen);
+    if (!seen) fail("no valid");
+    else begin
+      run = 1'b0;
+      check_good_end(setting, "");
+      if (core_en !== 1'b0) fail("core_en high one cycle after run fell at valid");
+      check_quiet(3 * period_cycles(), "");
+    end
+    end_case;
+  endtask
+
+  // DR15: the store is volatile, so a reset leaves an untrimmed sensor with the alarm low
+  task automatic reset_trims_case;
+    start_case("reset_clears_trims");
+    settle_off;
+    load_alarm(20 * 64, 15 * 64);
+    convert_and_check(1'b0, 35.0, 1'b0, "before,");
+    if (alarm !== 1'b1) fail("alarm low before the reset");
+    #(CLOCK_NS * 0.137);
+    rst_n = 1'b0;
+    #1;
+    check_reset_values("at once,");
+    cycles(3);
+    #(CLOCK_NS * 0.21);
+    rst_n = 1'b1;
+    cycles(2);
+    check_reset_values("after release,");
+    trim_low_value = 0;
+    trim_high_value = 0;
+    alarm_high_value = ALARM_HIGH_RESET;
+    alarm_low_value = ALARM_LOW_RESET;
+    convert_and_check(1'b0, 70.0, 1'b1, "after release,");
+    if (status_read !== TRIM_ERROR_ONLY || reading_read !== 0)
+      fail($sformatf("status %b reading %0d after the reset", status_read, reading_read));
+    end_case;
+  endtask
+
   task automatic monitor_case;
     start_case("outputs_held");
     if (long_valids != 0) fail($sformatf("valid high for more than one cycle %0d times", long_valids));
@@ -639,6 +1152,9 @@ module logic_bench;
     check_reset_values("");
     end_case;
 
+    untrimmed_case(1'b0, "untrimmed_fast_70c");
+    untrimmed_case(1'b1, "untrimmed_fine_70c");
+    walk_case;
     run_low_idle_case;
     count_case(1'b0, 0.0, "count_fast_0c", fast_us_0c);
     count_case(1'b0, 35.0, "count_fast_35c", time_us);
@@ -673,6 +1189,37 @@ module logic_bench;
     stopped_run_low_case(1'b0, 1'b1, "run_low_stopped_fine");
     reset_case(1'b0, "reset_while_counting");
     reset_case(1'b1, "reset_at_valid");
+    trim_case;
+    reading_case(1'b1, 0.0, "reading_fine_0c");
+    reading_case(1'b1, 35.0, "reading_fine_35c");
+    reading_case(1'b1, 70.0, "reading_fine_70c");
+    reading_case(1'b0, 0.0, "reading_fast_0c");
+    reading_case(1'b0, 35.0, "reading_fast_35c");
+    reading_case(1'b0, 70.0, "reading_fast_70c");
+    alarm_ramp_case;
+    write_while_counting_case;
+    write_while_dividing_case(9, "write_trim_while_dividing");
+    write_while_dividing_case(DIVIDE_CYCLES, "write_trim_at_division_end");
+    write_alarm_while_dividing_case;
+    trim_window_case(model_low, model_low, 1'b1, "trim_equal");
+    trim_window_case(model_high, model_low, 1'b1, "trim_swapped");
+    trim_window_case(model_low, model_low - 5, 1'b1, "trim_near_equal");
+    trim_window_case(model_low, model_low - 2999, 1'b1, "trim_span_2999");
+    trim_window_case(model_low, model_low - 3000, 1'b0, "trim_span_3000");
+    trim_window_case(model_low, model_low - 12000, 1'b0, "trim_span_12000");
+    trim_window_case(model_low, model_low - 12001, 1'b1, "trim_span_12001");
+    trim_window_case(model_low, model_low - 30000, 1'b1, "trim_span_30000");
+    trim_window_case(120000, 117000, 1'b1, "saturate_high_wide_quotient");
+    trim_window_case(76000, 73000, 1'b1, "saturate_high_past_range");
+    trim_window_case(4000, 1000, 1'b1, "saturate_low_past_range");
+    slow_osc_case;
+    trim_window_case(model_low, model_high, 1'b0, "trim_restored");
+    overflow_keeps_reading_case;
+    fine_at_valid_case(1'b0, "fine_raised_at_valid");
+    fine_at_valid_case(1'b1, "fine_lowered_at_valid");
+    run_at_valid_case(1'b0, "run_lowered_at_valid_fast");
+    run_at_valid_case(1'b1, "run_lowered_at_valid_fine");
+    reset_trims_case;
     monitor_case;
 
     $display("cases = %0d", cases);
@@ -680,6 +1227,7 @@ module logic_bench;
     $display("fast_us_0c = %.2f", fast_us_0c);
     $display("fast_us_70c = %.2f", fast_us_70c);
     $display("watchdog_cycles = %0d", watchdog_cycles);
+    $display("division_cycles = %0d", division_cycles);
     $display("logic bench end");
     $finish(0);
   end

@@ -19,19 +19,28 @@ def read(name):
 def test_passing_logic_transcript():
     failing, values = logic.parse(read("logic_pass.log"))
     assert failing == {}
-    assert values["cases"] == 36
-    assert values["fast_us_0c"] == pytest.approx(1351.5)
-    assert values["fast_us_70c"] == pytest.approx(1087.5)
+    assert values["cases"] == 70
+    assert values["fast_us_0c"] == pytest.approx(1375.5)
+    assert values["fast_us_70c"] == pytest.approx(1104.5)
     assert values["watchdog_cycles"] == 131072
+    assert values["division_cycles"] == 19
 
 
 # transcript of the bench on a copy with tests/faults/period_target_off_by_one.patch
 def test_failures_are_counted_exactly():
     failing, values = logic.parse(read("logic_fault.log"))
-    assert len(failing) == 20
-    assert failing["count_fast_0c"] == "count 1300 against 1280.326"
+    assert len(failing) == 53
+    assert failing["count_fast_0c"] == "count 1309 against 1288.454"
     assert "held_low_fast" not in failing and "reset_values" not in failing
-    assert values["fast_us_0c"] == pytest.approx(1371.5)
+    assert values["fast_us_0c"] == pytest.approx(1395.5)
+
+
+# transcript of the bench on a copy with tests/faults/trim_window_equal_only.patch
+def test_trim_window_fault_is_named():
+    failing, _ = logic.parse(read("logic_window_fault.log"))
+    assert sorted(failing) == ["trim_near_equal", "trim_span_12001", "trim_span_2999", "trim_span_30000",
+                               "trim_swapped"]
+    assert failing["trim_span_12001"] == "status 0001, not 0100"
 
 
 @pytest.mark.parametrize("case", ["logic_unfinished.log", "logic_garbled.log", "logic_miscounted.log",
