@@ -33,8 +33,16 @@ module pomtic_ctrl #(
   localparam int QUOTIENT_WIDTH = READING_WIDTH + 1;
   localparam int FAST_SHIFT = K_FINE - K_FAST;
   localparam int N_WIDTH = WIDTH + FAST_SHIFT;
-  localparam int NUMERATOR_WIDTH = N_WIDTH + $clog2(2 * SCALE);
-  localparam int STEP_WIDTH = $clog2(QUOTIENT_WIDTH + 2);
+  // a magnitude of 2^18 or more saturates the quotient at any divisor in the window
+  localparam int MAGNITUDE_WIDTH = 18;
+  // 25 times the magnitude, which the division shifts up by 8 for 6400 = 2 * SCALE
+  localparam int PRODUCT_WIDTH = MAGNITUDE_WIDTH + 5;
+  localparam int HELD_WIDTH = DIVISOR_WIDTH + QUOTIENT_WIDTH;
+  // the load, the carry that completes the magnitude, two steps that multiply by 5, then a quotient bit above
+  // the register, which marks a quotient too wide, and the quotient bits
+  localparam int FIRST_BIT = 4;
+  localparam int LAST_STEP = FIRST_BIT + QUOTIENT_WIDTH + 1;
+  localparam int STEP_WIDTH = $clog2(LAST_STEP + 1);
   localparam int SUM_WIDTH = QUOTIENT_WIDTH + 2;
 
   localparam logic [2:0] COUNT = 3'd0, READING = 3'd1, STATUS = 3'd2, TRIM_LOW = 3'd3, TRIM_HIGH = 3'd4,
@@ -62,7 +70,8 @@ module pomtic_ctrl #(
   logic signed [READING_WIDTH-1:0] alarm_low;
   logic signed [READING_WIDTH-1:0] reading;
   logic reading_valid;
-  logic trim_error;
+  logic alarm_held;
+  logic saturated;
 
   logic [STEP_WIDTH-1:0] step;
   logic [DIVISOR_WIDTH-1:0] remainder;
@@ -76,31 +85,41 @@ module pomtic_ctrl #(
 
   // numerator and divisor from the held count and the trims
   wire [N_WIDTH-1:0] n = fine_held ? N_WIDTH'(cycles) : N_WIDTH'(cycles) << FAST_SHIFT;
-  wire signed [N_WIDTH+1:0] below = $signed({2'b0, trim_low}) - $signed({2'b0, n});
-  wire negative = below < 0;
-  wire [N_WIDTH-1:0] magnitude = negative ? N_WIDTH'(-below) : N_WIDTH'(below);
-  wire [NUMERATOR_WIDTH-1:0] numerator = NUMERATOR_WIDTH'(magnitude) * NUMERATOR_WIDTH'(2 * SCALE);
+  wire signed [N_WIDTH:0] below = $signed({1'b0, N_WIDTH'(trim_low)}) - $signed({1'b0, n});
+  wire negative = below[N_WIDTH];
+  // the magnitude less one where negative, and the carry adds the one
+  wire [N_WIDTH:0] complement = negative ? ~below : below;
+  wire wide = |complement[N_WIDTH:MAGNITUDE_WIDTH];
   wire signed [WIDTH+1:0] span = $signed({2'b0, trim_low}) - $signed({2'b0, trim_high});
   wire span_good = span >= SPAN_MIN && span <= SPAN_MAX;
   wire [DIVISOR_WIDTH-1:0] divisor = span[DIVISOR_WIDTH-1:0];
 
-  // restoring division, one quotient bit a cycle after the load
-  wire [NUMERATOR_WIDTH-QUOTIENT_WIDTH-1:0] numerator_high = numerator[NUMERATOR_WIDTH-1:QUOTIENT_WIDTH];
-  wire [DIVISOR_WIDTH:0] partial = {remainder, numerator[QUOTIENT_WIDTH-step]};
-  wire fits = partial >= {1'b0, divisor};
-  wire last_step = step == STEP_WIDTH'(QUOTIENT_WIDTH + 1);
+  // remainder and quotient hold the magnitude and its multiples of 5 before the division, and then the
+  // numerator 6400 times the magnitude, whose low bits shift out as the quotient bits shift in
+  wire [HELD_WIDTH-1:0] held = {remainder, quotient};
+  wire carrying = step == STEP_WIDTH'(1);
+  wire [PRODUCT_WIDTH-1:0] addend = carrying ? '0 : held[PRODUCT_WIDTH-1:0] << 2;
+  wire [PRODUCT_WIDTH-1:0] product = held[PRODUCT_WIDTH-1:0] + addend + PRODUCT_WIDTH'(carrying && negative);
+  wire [DIVISOR_WIDTH:0] partial = {remainder, quotient[QUOTIENT_WIDTH-1]};
+  wire [DIVISOR_WIDTH+1:0] difference = {1'b0, partial} - {2'b0, divisor};
+  wire fits = !difference[DIVISOR_WIDTH+1];
+  wire last_step = step == STEP_WIDTH'(LAST_STEP);
 
-  wire [QUOTIENT_WIDTH-1:0] rounded = QUOTIENT_WIDTH'((QUOTIENT_WIDTH + 1)'(quotient) + 1'b1 >> 1);
-  wire signed [SUM_WIDTH-1:0] sum = negative ? SUM_WIDTH'(OFFSET) - $signed({2'b0, rounded})
-                                             : SUM_WIDTH'(OFFSET) + $signed({2'b0, rounded});
+  // 640 plus or minus the quotient rounded half up, with the rounding bit as the carry
+  wire [SUM_WIDTH-1:0] half = SUM_WIDTH'(quotient[QUOTIENT_WIDTH-1:1]);
+  wire signed [SUM_WIDTH-1:0] sum = SUM_WIDTH'(OFFSET) + (negative ? ~half : half)
+                                    + SUM_WIDTH'(negative ^ quotient[0]);
   wire too_high = !negative && (quotient_over || sum > SUM_WIDTH'(2 ** (READING_WIDTH - 1) - 1));
   wire too_low = negative && (quotient_over || sum < -SUM_WIDTH'(2 ** (READING_WIDTH - 1)));
   wire signed [READING_WIDTH-1:0] result = too_high ? {1'b0, {(READING_WIDTH - 1){1'b1}}}
                                          : too_low ? {1'b1, {(READING_WIDTH - 1){1'b0}}}
                                          : sum[READING_WIDTH-1:0];
-  wire result_good = span_good && !too_high && !too_low;
 
   wire trim_write = write && (address == TRIM_LOW || address == TRIM_HIGH);
+  // the window is read from the held trims, so the flag is right as soon as they are written
+  wire trim_error = !span_good || saturated;
+  wire [3:0] status = {alarm, trim_error, overflow, reading_valid & !trim_error};
+  assign alarm = alarm_held & !trim_error;
 
   // reset asserts at once and releases on clk_ref
   always_ff @(posedge clk_ref or negedge rst_n)
@@ -132,7 +151,7 @@ module pomtic_ctrl #(
     case (address)
       COUNT: read_data = count;
       READING: read_data = WIDTH'($unsigned(reading));
-      STATUS: read_data = WIDTH'({alarm, trim_error, overflow, reading_valid});
+      STATUS: read_data = WIDTH'(status);
       TRIM_LOW: read_data = trim_low;
       TRIM_HIGH: read_data = trim_high;
       ALARM_HIGH: read_data = WIDTH'($unsigned(alarm_high));
@@ -153,8 +172,8 @@ module pomtic_ctrl #(
       overflow <= 1'b0;
       reading <= '0;
       reading_valid <= 1'b0;
-      trim_error <= 1'b1;
-      alarm <= 1'b0;
+      alarm_held <= 1'b0;
+      saturated <= 1'b0;
       step <= '0;
       remainder <= '0;
       quotient <= '0;
@@ -162,6 +181,12 @@ module pomtic_ctrl #(
     end else begin
       valid <= 1'b0;
       timer <= timeout ? timer : timer + 1'b1;
+      if (trim_write) saturated <= 1'b0;
+      // a reading taken with a trim error is never valid, and a bad trim written later drops it
+      if (trim_error) begin
+        reading_valid <= 1'b0;
+        alarm_held <= 1'b0;
+      end
       case (state)
         IDLE:
           if (run) begin
@@ -221,10 +246,15 @@ module pomtic_ctrl #(
           if (trim_write) begin
             step <= '0;
           end else if (step == '0) begin
-            remainder <= numerator_high[DIVISOR_WIDTH-1:0];
-            quotient_over <= numerator_high >= (NUMERATOR_WIDTH - QUOTIENT_WIDTH)'(divisor);
+            {remainder, quotient} <= HELD_WIDTH'(complement[PRODUCT_WIDTH-1:0]);
+          end else if (step < STEP_WIDTH'(FIRST_BIT - 1)) begin
+            {remainder, quotient} <= HELD_WIDTH'(product);
+          end else if (step == STEP_WIDTH'(FIRST_BIT - 1)) begin
+            // 6400 times the magnitude, shifted down one bit for the bit above the register
+            {remainder, quotient} <= HELD_WIDTH'({product, 7'b0});
           end else if (!last_step) begin
-            remainder <= fits ? DIVISOR_WIDTH'(partial - divisor) : partial[DIVISOR_WIDTH-1:0];
+            if (step == STEP_WIDTH'(FIRST_BIT)) quotient_over <= wide || fits;
+            remainder <= fits ? difference[DIVISOR_WIDTH-1:0] : partial[DIVISOR_WIDTH-1:0];
             quotient <= {quotient[QUOTIENT_WIDTH-2:0], fits};
           end else begin
             if (run && core_en) state <= ARM;
@@ -236,12 +266,14 @@ module pomtic_ctrl #(
             count <= cycles;
             valid <= 1'b1;
             overflow <= 1'b0;
-            if (span_good) reading <= result;
-            reading_valid <= result_good;
-            trim_error <= !result_good;
-            if (!result_good) alarm <= 1'b0;
-            else if (result >= alarm_high) alarm <= 1'b1;
-            else if (result <= alarm_low) alarm <= 1'b0;
+            if (span_good) begin
+              reading <= result;
+              saturated <= too_high || too_low;
+              reading_valid <= !too_high && !too_low;
+              if (too_high || too_low) alarm_held <= 1'b0;
+              else if (result >= alarm_high) alarm_held <= 1'b1;
+              else if (result <= alarm_low) alarm_held <= 1'b0;
+            end
           end
         end
 
