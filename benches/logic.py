@@ -25,11 +25,13 @@ CASES = (
     "write_while_counting", "write_trim_while_dividing", "write_trim_at_division_end", "write_alarm_while_dividing",
     "trim_equal", "trim_swapped", "trim_near_equal", "trim_span_2999", "trim_span_3000", "trim_span_12000",
     "trim_span_12001", "trim_span_30000", "saturate_high_wide_quotient", "saturate_high_past_range",
-    "saturate_low_past_range", "saturate_low_wide_quotient", "trim_restored", "overflow_keeps_reading",
+    "saturate_low_past_range", "saturate_low_wide_quotient", "trim_restored", "trim_error_live",
+    "overflow_keeps_reading",
     "fine_raised_at_valid", "fine_lowered_at_valid", "run_lowered_at_valid_fast", "run_lowered_at_valid_fine",
     "reset_clears_trims", "outputs_held",
 )
-FIGURES = ("cases", "failures", "fast_us_0c", "fast_us_70c", "watchdog_cycles", "division_cycles")
+FIGURES = ("cases", "failures", "fast_us_0c", "fast_us_70c", "watchdog_cycles", "division_cycles", "reading_error_c",
+           "two_point_error_c")
 CASE = re.compile(r"case (\w+) (PASS|FAIL)(?: (\S.*))?")
 FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 
@@ -121,6 +123,9 @@ def main(argv):
     print(f"watchdog_cycles = {values['watchdog_cycles']:.0f}")
     # from the end of a count to valid
     print(f"division_cycles = {values['division_cycles']:.0f}")
+    # worst over the readings at 0, 35 and 70 C in both settings, against the model's temperature
+    print(f"reading_error_c = {values['reading_error_c']:.4f}")
+    print(f"two_point_error_c = {values['two_point_error_c']:.4f}")
 
 
 if __name__ == "__main__":

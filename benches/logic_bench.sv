@@ -15,8 +15,8 @@ module logic_bench;
   localparam int LIMIT = WATCHDOG_EDGES + 16;
   // the rtl's state encoding, read only to place a case in the state that it needs
   localparam logic [2:0] IDLE = 3'd0, SETTLE = 3'd1, ARM = 3'd2, MEASURE = 3'd3, DIVIDE = 3'd4;
-  // the load, 17 quotient bits and the edge that ends the division
-  localparam int DIVIDE_CYCLES = 19;
+  // the load, the carry, two multiplications by 5, 18 quotient bits and the edge that ends the division
+  localparam int DIVIDE_CYCLES = 23;
   localparam logic [2:0] COUNT = 3'd0, READING = 3'd1, STATUS = 3'd2, TRIM_LOW = 3'd3, TRIM_HIGH = 3'd4,
       ALARM_HIGH = 3'd5, ALARM_LOW = 3'd6, UNUSED = 3'd7;
   localparam int ALARM_HIGH_RESET = 70 * 64;
@@ -99,17 +99,33 @@ module logic_bench;
   real divide_time = 0.0;
   real counted_osc_time = 0.0;
   logic [2:0] state_before = IDLE;
-  // internal registers, read only to check that they change with valid alone
+  // internal registers, read only to check that they change with valid alone, or the status with a trim write
   logic [15:0] reading_before = '0;
   logic [3:0] status_before = TRIM_ERROR_ONLY;
-  wire [3:0] status = {dut.alarm, dut.trim_error, dut.overflow, dut.reading_valid};
+  wire [3:0] status = dut.status;
+  logic trim_written = 1'b0;
+  longint unheld_status_changes = 0;
+  // the edge that starts a count, the osc edge that started it, and osc edges counted up to valid and the start
+  longint start_edge = -1;
+  real start_time = 0.0;
+  real start_osc_time = 0.0;
+  longint osc_rises = 0;
+  longint osc_rises_at_valid = 0;
+  longint osc_rises_at_start = 0;
 
   always @(posedge clk_ref) edges++;
-  always @(posedge valid) valid_time = $realtime;
-  always @(posedge osc) osc_rise_time = $realtime;
+  always @(posedge valid) begin
+    valid_time = $realtime;
+    osc_rises_at_valid = osc_rises;
+  end
+  always @(posedge osc) begin
+    osc_rise_time = $realtime;
+    osc_rises++;
+  end
   always @(negedge rst_n) reset_seen = 1'b1;
 
   always @(posedge clk_ref) begin
+    trim_written = write && (address == TRIM_LOW || address == TRIM_HIGH);
     #100;
     if (valid) begin
       valid_edge = edges;
@@ -123,10 +139,18 @@ module logic_bench;
       divide_time = $realtime - 100;
       counted_osc_time = osc_rise_time;
     end
-    // count, overflow, reading, status and alarm change only with valid, or in reset
+    if (dut.state == MEASURE && state_before != MEASURE) begin
+      start_edge = edges;
+      start_time = $realtime - 100;
+      start_osc_time = osc_rise_time;
+      osc_rises_at_start = osc_rises;
+    end
+    // count, overflow and reading change only with valid, and the status and alarm also with a trim write
     if (!valid && !reset_seen && rst_n && (count !== count_before || overflow !== overflow_before
-        || dut.reading !== reading_before || status !== status_before || alarm !== status[3]))
+        || dut.reading !== reading_before))
       unheld_changes++;
+    if (!valid && !reset_seen && rst_n && !trim_written && status !== status_before) unheld_status_changes++;
+    if (alarm !== status[3]) unheld_status_changes++;
     reset_seen = !rst_n;
     valid_before = valid;
     core_en_before = core_en;
@@ -146,6 +170,9 @@ module logic_bench;
   real fast_us_70c = 0.0;
   longint watchdog_cycles = -1;
   longint division_cycles = -1;
+  // worst over the reading cases, against the model's temperature, and of the model's own two-point line
+  real reading_error_c = 0.0;
+  real two_point_error_c = 0.0;
 
   // set by a case whose register write restarts the division
   bit restarted = 1'b0;
@@ -309,6 +336,8 @@ module logic_bench;
 
   task automatic repeat_case(input bit setting, input real celsius, input int conversions, input string name);
     bit seen;
+    longint edge_then;
+    longint rises_then;
     start_case(name);
     settle_off;
     temperature = celsius;
@@ -320,6 +349,9 @@ module logic_bench;
         fail($sformatf("conversion %0d no valid", i + 1));
         break;
       end
+      if (i > 0) check_start_after(edge_then, rises_then, $sformatf("conversion %0d", i + 1));
+      edge_then = valid_edge;
+      rises_then = osc_rises_at_valid;
       check_good_end(setting, $sformatf("conversion %0d", i + 1));
       if (core_en !== 1'b1) fail($sformatf("conversion %0d core_en fell with run high", i + 1));
     end
@@ -711,6 +743,11 @@ module logic_bench;
     alarm_low_value = low;
   endtask
 
+  // N10 - N60 outside 3,000 to 12,000
+  function automatic bit window_error(input longint low, input longint high);
+    return low - high < 3000 || low - high > 12000;
+  endfunction
+
   function automatic real absolute(input real value);
     return value < 0.0 ? -value : value;
   endfunction
@@ -786,7 +823,9 @@ module logic_bench;
     logic [WIDTH-1:0] expected[8];
     logic [WIDTH-1:0] value;
     logic [WIDTH-1:0] pattern;
+    int windows_passed;
     start_case("registers_walk");
+    windows_passed = 0;
     settle_off;
     for (int where = 0; where < 8; where++) begin
       read_register(where[2:0], value);
@@ -794,6 +833,9 @@ module logic_bench;
     end
     if (expected[UNUSED] !== '0) fail($sformatf("unused address reads %0h", expected[UNUSED]));
     expected[UNUSED] = '0;
+    // no valid reading before the walk, so the status follows the trim window alone
+    if (expected[STATUS][3:0] !== {2'b01, overflow, 1'b0})
+      fail($sformatf("status %b before the walk, not a trim error alone", expected[STATUS][3:0]));
     for (int where = 0; where < 8; where++)
       for (int ones = 1; ones >= 0; ones--)
         for (int position = 0; position < WIDTH; position++) begin
@@ -801,6 +843,8 @@ module logic_bench;
           if (ones == 0) pattern = ~pattern;
           write_register(where[2:0], pattern);
           expected[where] = expected[where] & ~writable_bits(where[2:0]) | pattern & writable_bits(where[2:0]);
+          expected[STATUS][2] = window_error(expected[TRIM_LOW], expected[TRIM_HIGH]);
+          if (!expected[STATUS][2]) windows_passed++;
           for (int other = 0; other < 8; other++) begin
             read_register(other[2:0], value);
             if (value !== expected[other])
@@ -810,11 +854,13 @@ module logic_bench;
         end
     load_trims(0, 0, "restoring,");
     load_alarm(ALARM_HIGH_RESET, ALARM_LOW_RESET);
+    expected[STATUS][2] = 1'b1;
     for (int where = 0; where < 8; where++) begin
       read_register(where[2:0], value);
       if (writable_bits(where[2:0]) != '0) expected[where] = reset_value(where[2:0]);
       if (value !== expected[where]) fail($sformatf("register %0d reads %0h after the walk", where, value));
     end
+    if (windows_passed == 0) fail("no trim pattern of the walk lay inside the window");
     end_case;
   endtask
 
@@ -837,14 +883,21 @@ module logic_bench;
   task automatic reading_case(input bit setting, input real celsius, input string name);
     real allowed;
     real line;
+    real error;
     start_case(name);
     convert_and_check(setting, celsius, 1'b0, "");
     allowed = 50.0 * ((setting ? 1.0 : 1 << (K_FINE - K_FAST)) + 2.0) / (trim_low_value - trim_high_value)
               + 0.5 / 64.0;
     line = line_temperature(celsius);
+    error = absolute(reading_read / 64.0 - celsius);
+    if (error > reading_error_c) reading_error_c = error;
+    if (absolute(line - celsius) > two_point_error_c) two_point_error_c = absolute(line - celsius);
     if (absolute(reading_read / 64.0 - line) > allowed)
       fail($sformatf("reading %.4f C at %.1f C against the model's line at %.4f C, more than %.4f C off",
                      reading_read / 64.0, celsius, line, allowed));
+    if (error > absolute(line - celsius) + allowed)
+      fail($sformatf("reading %.4f C at %.1f C, beyond the two-point error %.4f C and %.4f C", reading_read / 64.0,
+                     celsius, absolute(line - celsius), allowed));
     end_case;
   endtask
 
@@ -998,10 +1051,55 @@ module logic_bench;
   endtask
 
   // trims against the window, one fast conversion at 35 C each
+  // the flag follows the held trims before any conversion, and a trim rewritten after the conversion clears a
+  // saturation
   task automatic trim_window_case(input longint low, input longint high, input bit expect_error, input string name);
+    logic [3:0] converted;
     start_case(name);
+    settle_off;
     load_trims(low, high, "");
+    check_live_status(window_error(low, high), "written,");
     convert_and_check(1'b0, 35.0, expect_error, "");
+    converted = status_read;
+    write_register(TRIM_LOW, WIDTH'(low));
+    read_results("");
+    if (status_read !== {converted[3] & converted[0], window_error(low, high), 1'b0, converted[0]})
+      fail($sformatf("status %b after trim_low was written again, from %b", status_read, converted));
+    end_case;
+  endtask
+
+  // the trim error flag read at once after a write, with reading valid and the alarm low while it is set
+  task automatic check_live_status(input bit expect_error, input string what);
+    read_results(what);
+    if (status_read[2] !== expect_error)
+      fail_in(what, $sformatf("status %b, trim error not %b", status_read, expect_error));
+    if (status_read[2] && (status_read[0] || status_read[3] || alarm))
+      fail_in(what, $sformatf("status %b alarm %b with the trim error set", status_read, alarm));
+  endtask
+
+  // a good reading with the alarm high, then a bad trim, the good one again, and a conversion
+  task automatic trim_error_live_case;
+    start_case("trim_error_live");
+    settle_off;
+    load_alarm(20 * 64, 15 * 64);
+    convert_and_check(1'b0, 35.0, 1'b0, "before,");
+    if (status_read !== 4'b1001) fail($sformatf("status %b before the bad trim", status_read));
+    write_register(TRIM_HIGH, WIDTH'(model_low));
+    check_live_status(1'b1, "equal trims,");
+    write_register(TRIM_LOW, WIDTH'(model_high));
+    trim_low_value = model_high;
+    trim_high_value = model_low;
+    check_live_status(1'b1, "swapped trims,");
+    write_register(TRIM_LOW, WIDTH'(model_low));
+    check_live_status(1'b1, "equal trims again,");
+    write_register(TRIM_HIGH, WIDTH'(model_high));
+    trim_low_value = model_low;
+    trim_high_value = model_high;
+    check_live_status(1'b0, "restored,");
+    if (status_read !== 4'b0000) fail($sformatf("status %b after the trims were restored, not 0000", status_read));
+    convert_and_check(1'b0, 35.0, 1'b0, "after,");
+    if (status_read !== 4'b1001) fail($sformatf("status %b after the conversion", status_read));
+    load_alarm(ALARM_HIGH_RESET, ALARM_LOW_RESET);
     end_case;
   endtask
 
@@ -1064,9 +1162,23 @@ module logic_bench;
     end_case;
   endtask
 
+  // DR14: the count after a valid starts after it, from the first osc edge that the synchroniser passes after
+  // it, 2 to 3 cycles after that edge
+  task automatic check_start_after(input longint edge_then, input longint rises_then, input string what);
+    real latency;
+    latency = start_time - start_osc_time;
+    if (start_edge <= edge_then)
+      fail_in(what, $sformatf("count started %0d edges before valid", edge_then - start_edge));
+    else if (latency <= 2 * CLOCK_NS || latency > 3 * CLOCK_NS || osc_rises_at_start - rises_then > 1)
+      fail_in(what, $sformatf("count started %.1f ns after an osc edge, %0d osc edges after valid", latency,
+                              osc_rises_at_start - rises_then));
+  endtask
+
   // DR14: fine changed at valid acts on the very next conversion
   task automatic fine_at_valid_case(input bit setting, input string name);
     bit seen;
+    longint edge_then;
+    longint rises_then;
     start_case(name);
     settle_off;
     temperature = 35.0;
@@ -1076,11 +1188,14 @@ module logic_bench;
     if (!seen) fail("no valid");
     else begin
       fine = !setting;
+      edge_then = valid_edge;
+      rises_then = osc_rises_at_valid;
       check_good_end(setting, "first conversion,");
       wait_valid(LIMIT, seen);
       if (!seen) fail("no valid for the next conversion");
       else begin
         if (core_en !== 1'b1) fail("core_en fell with run high");
+        check_start_after(edge_then, rises_then, "next conversion,");
         check_good_end(!setting, "next conversion,");
       end
     end
@@ -1136,7 +1251,10 @@ module logic_bench;
   task automatic monitor_case;
     start_case("outputs_held");
     if (long_valids != 0) fail($sformatf("valid high for more than one cycle %0d times", long_valids));
-    if (unheld_changes != 0) fail($sformatf("count or overflow changed without valid %0d times", unheld_changes));
+    if (unheld_changes != 0)
+      fail($sformatf("count, overflow or reading changed without valid %0d times", unheld_changes));
+    if (unheld_status_changes != 0)
+      fail($sformatf("status or alarm changed without valid or a trim write %0d times", unheld_status_changes));
     if (valid_pulses < 40) fail($sformatf("only %0d valid pulses in the bench", valid_pulses));
     end_case;
   endtask
@@ -1214,6 +1332,7 @@ module logic_bench;
     trim_window_case(4000, 1000, 1'b1, "saturate_low_past_range");
     slow_osc_case;
     trim_window_case(model_low, model_high, 1'b0, "trim_restored");
+    trim_error_live_case;
     overflow_keeps_reading_case;
     fine_at_valid_case(1'b0, "fine_raised_at_valid");
     fine_at_valid_case(1'b1, "fine_lowered_at_valid");
@@ -1228,6 +1347,8 @@ module logic_bench;
     $display("fast_us_70c = %.2f", fast_us_70c);
     $display("watchdog_cycles = %0d", watchdog_cycles);
     $display("division_cycles = %0d", division_cycles);
+    $display("reading_error_c = %.4f", reading_error_c);
+    $display("two_point_error_c = %.4f", two_point_error_c);
     $display("logic bench end");
     $finish(0);
   end
