@@ -106,6 +106,26 @@ Ports
      - output
      - 1
      - the last conversion timed out, and count reads 131071
+   * - write
+     - input
+     - 1
+     - writes write_data to the register at address on the next rising edge of clk_ref
+   * - address
+     - input
+     - 3
+     - register address, for reads and writes. Synchronous to clk_ref
+   * - write_data
+     - input
+     - 17
+     - data to write, taken with write
+   * - read_data
+     - output
+     - 17
+     - the register at address, combinational from address
+   * - alarm
+     - output
+     - 1
+     - over-temperature alarm, the status register's alarm bit
 
 A conversion raises core_en, waits 64 reference cycles when the core was off, and counts reference cycles from
 one synchronised rising edge of osc to the 2^k-th edge after it. Both ends pass the same synchroniser, so the
