@@ -9,6 +9,9 @@ export SDC_FILE = $(POMTIC_FLOW)/constraint.sdc
 # SDC_FILE is unset when POST_CTS_TCL runs
 export POMTIC_SDC = $(POMTIC_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+# the clock is 1 MHz, so synthesis maps for area, with ripple-carry adders in place of the flow's Kogge-Stone
+export ABC_AREA = 1
+export SYNTH_OPERATIONS_ARGS = -extra-map $(POMTIC_FLOW)/lcu_ripple.v
 
 # corners
 export CORNERS = slow fast
@@ -16,9 +19,11 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan on the track grid, 34 rows of 270 sites
-export DIE_AREA = 0 0 168.0 166.32
-export CORE_AREA = 19.2 18.9 148.8 147.42
+# the core is sized from the synthesised area, and the margins (bottom top left right) are whole tracks of
+# tracks.tcl, so the rows start on its grid
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 18.9 18.9 19.2 19.2
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(POMTIC_FLOW)/tracks.tcl
 

@@ -17,7 +17,7 @@ set_max_fanout 8 [current_design]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk_ref]
 
-set inputs [get_ports {rst_n run fine osc}]
+set inputs [get_ports {rst_n run fine osc write address[*] write_data[*]}]
 set_input_delay {*}$outside -max 200 $inputs
 set_input_delay {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max 200 [all_outputs]
