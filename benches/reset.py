@@ -1,6 +1,3 @@
-"""Reset test of pomtic_ctrl in Icarus (benches/reset_bench.sv): unknown inputs in and out of reset, and a count of
-unknown output samples."""
-
 import re
 import sys
 
@@ -12,7 +9,8 @@ MARKER = "reset bench end"
 FIGURES = ("samples", "unknown_outputs", "conversions")
 # the bench prints the first unknown samples, at most PRINTED
 PRINTED = 20
-UNKNOWN = re.compile(r"unknown (core_en|count|valid|overflow) at \d+\.\d ns \w+")
+UNKNOWN = re.compile(r"unknown (core_en|count|valid|overflow|read_data|alarm|read_(?:count|reading|status|trim_low|"
+                     r"trim_high|alarm_high|alarm_low|unused)) at \d+\.\d ns \w+")
 
 
 def parse(text):

@@ -13,11 +13,16 @@ module reset_bench;
   logic run;
   logic fine;
   logic osc;
+  logic write;
+  logic [2:0] address;
+  logic [WIDTH-1:0] write_data;
 
   wire core_en;
   wire [WIDTH-1:0] count;
   wire valid;
   wire overflow;
+  wire [WIDTH-1:0] read_data;
+  wire alarm;
 
   always #(CLOCK_NS / 2) clk_ref = ~clk_ref;
 
@@ -30,21 +35,28 @@ module reset_bench;
       .core_en(core_en),
       .count(count),
       .valid(valid),
-      .overflow(overflow)
+      .overflow(overflow),
+      .write(write),
+      .address(address),
+      .write_data(write_data),
+      .read_data(read_data),
+      .alarm(alarm)
   );
 
   // fixed seeds, one a process
-  localparam int RUN = 0, FINE = 1, OSC = 2;
+  localparam int RUN = 0, FINE = 1, OSC = 2, PORT = 3;
   int run_seed = 11;
   int fine_seed = 23;
   int osc_seed = 37;
+  int port_seed = 53;
 
   function automatic int pick(input int stream, input int low, input int high);
     int drawn;
     case (stream)
       RUN: drawn = $random(run_seed);
       FINE: drawn = $random(fine_seed);
-      default: drawn = $random(osc_seed);
+      OSC: drawn = $random(osc_seed);
+      default: drawn = $random(port_seed);
     endcase
     return low + $unsigned(drawn) % (high - low + 1);
   endfunction
@@ -93,6 +105,33 @@ module reset_bench;
     end
   end
 
+  function automatic logic [WIDTH-1:0] word(input bit unknown);
+    logic [WIDTH-1:0] value;
+    foreach (value[i]) value[i] = level(PORT, unknown);
+    return value;
+  endfunction
+
+  // the register port changes after falling edges, in reset to any level or an unknown one, out of reset with a
+  // write one cycle in eight to a random address, and with unknown data while write is low
+  initial begin
+    write = 1'bx;
+    address = 'x;
+    write_data = 'x;
+    forever begin
+      @(negedge clk_ref);
+      #(pick(PORT, 1, 400));
+      if (in_reset) begin
+        write = level(PORT, 1'b1);
+        address = 3'(word(1'b1));
+        write_data = word(1'b1);
+      end else begin
+        write = pick(PORT, 0, 7) == 0;
+        address = 3'(word(1'b0));
+        write_data = write ? word(1'b0) : 'x;
+      end
+    end
+  end
+
   // sampling from the first rising edge on
   bit started = 1'b0;
   longint samples = 0;
@@ -112,12 +151,30 @@ module reset_bench;
     check_output("count", count);
     check_output("valid", valid);
     check_output("overflow", overflow);
+    check_output("read_data", read_data);
+    check_output("alarm", alarm);
+  endtask
+
+  // read_data at every address, the status bits among them, clear of the edges where the port is taken
+  string registers[8] = '{"read_count", "read_reading", "read_status", "read_trim_low", "read_trim_high",
+                          "read_alarm_high", "read_alarm_low", "read_unused"};
+
+  task automatic sample_registers;
+    logic [2:0] driven;
+    driven = address;
+    for (int where = 0; where < 8; where++) begin
+      address = where[2:0];
+      #1;
+      check_output(registers[where], read_data);
+    end
+    address = driven;
   endtask
 
   always @(posedge clk_ref) begin
     started = 1'b1;
     #100;
     sample_outputs;
+    sample_registers;
     if (valid === 1'b1 && !in_reset) conversions++;
   end
 

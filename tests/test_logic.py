@@ -19,28 +19,31 @@ def read(name):
 def test_passing_logic_transcript():
     failing, values = logic.parse(read("logic_pass.log"))
     assert failing == {}
-    assert values["cases"] == 70
-    assert values["fast_us_0c"] == pytest.approx(1375.5)
-    assert values["fast_us_70c"] == pytest.approx(1104.5)
+    assert values["cases"] == 71
+    assert values["fast_us_0c"] == pytest.approx(1379.5)
+    assert values["fast_us_70c"] == pytest.approx(1108.5)
     assert values["watchdog_cycles"] == 131072
-    assert values["division_cycles"] == 19
+    assert values["division_cycles"] == 23
+    assert values["reading_error_c"] == pytest.approx(0.3125)
+    assert values["two_point_error_c"] == pytest.approx(0.1545)
 
 
 # transcript of the bench on a copy with tests/faults/period_target_off_by_one.patch
 def test_failures_are_counted_exactly():
     failing, values = logic.parse(read("logic_fault.log"))
-    assert len(failing) == 53
+    assert len(failing) == 54
     assert failing["count_fast_0c"] == "count 1309 against 1288.454"
     assert "held_low_fast" not in failing and "reset_values" not in failing
-    assert values["fast_us_0c"] == pytest.approx(1395.5)
+    assert values["fast_us_0c"] == pytest.approx(1399.5)
 
 
 # transcript of the bench on a copy with tests/faults/trim_window_equal_only.patch
 def test_trim_window_fault_is_named():
     failing, _ = logic.parse(read("logic_window_fault.log"))
-    assert sorted(failing) == ["trim_near_equal", "trim_span_12001", "trim_span_2999", "trim_span_30000",
-                               "trim_swapped"]
-    assert failing["trim_span_12001"] == "status 0001, not 0100"
+    assert sorted(failing) == ["registers_walk", "trim_error_live", "trim_near_equal", "trim_span_12001",
+                               "trim_span_2999", "trim_span_30000", "trim_swapped"]
+    assert failing["trim_span_12001"] == "written, status 0001, trim error not 1 (and 2 more)"
+    assert failing["trim_error_live"] == "swapped trims, status 0000, trim error not 1"
 
 
 @pytest.mark.parametrize("case", ["logic_unfinished.log", "logic_garbled.log", "logic_miscounted.log",
@@ -53,9 +56,17 @@ def test_unusable_logic_transcripts_fail(case):
 def test_passing_reset_transcript():
     values, unknown = reset.parse(read("reset_pass.log"))
     assert values["unknown_outputs"] == 0
-    assert values["samples"] == 824428
-    assert values["conversions"] == 40
+    assert values["samples"] == 2061074
+    assert values["conversions"] == 28
     assert unknown == []
+
+
+# transcript of the bench on a copy whose reading register has no reset value
+def test_unknown_register_reads_are_named():
+    values, unknown = reset.parse(read("reset_reading_not_reset.log"))
+    assert values["unknown_outputs"] == 128712
+    assert len(unknown) == reset.PRINTED
+    assert unknown[0] == "unknown read_reading at 602.0 ns in_reset"
 
 
 def test_unknown_samples_are_counted_exactly():
@@ -73,7 +84,7 @@ def test_more_unknown_samples_than_printed():
 
 
 @pytest.mark.parametrize("case", ["reset_unfinished.log", "reset_garbled.log", "reset_no_conversions.log",
-                                  "logic_pass.log", "absent.log"])
+                                  "reset_unknown_register.log", "logic_pass.log", "absent.log"])
 def test_unusable_reset_transcripts_fail(case):
     with pytest.raises((logic.BenchError, OSError)):
         reset.parse(read(case))
