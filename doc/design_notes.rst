@@ -402,6 +402,27 @@ adc_bridge had a 20 mV window, and where an analog time point landed inside it t
 state, so Verilog saw two rising edges (0 to x, then x to 1). A window of 2 uV around mid-supply leaves no
 time point inside it, and the count then agrees with the pure Icarus run.
 
+Conversion logic
+----------------
+
+The trim error flag of the first grown pomtic_ctrl was a register written at the end of each division. After
+a reset, or after the SoC wrote a trim, it kept the state of the last division, so good trims read as an error
+and bad ones as good until a conversion had run. The flag now comes from the held trims through the window
+check, ORed with a saturation bit that the last division sets and a trim write clears. Reading valid and the
+alarm are gated by it, and both are cleared while it is set, so a bad trim written later cannot leave an old
+reading marked valid.
+
+The first routed grown controller held 35,185 um2 of cells against a budget of 18,000 to 22,000 um2 (flow
+bench). The flow maps for speed with Kogge-Stone adders, and the numerator was a constant multiplier by 6400 on
+a 22-bit magnitude, with a 17-way bit select feeding the divider and a separate 18-bit comparison for a wide
+quotient. The flow now maps for area with ripple-carry adders. The numerator is formed in the quotient and
+remainder registers, which the division uses in any case: the magnitude is loaded as its ones' complement, a
+carry completes it, two steps multiply it by 5 each, and the product is loaded 7 bits up, so that the first
+quotient bit lies above the register and marks a wide quotient. The division now takes 23 cycles instead of
+19. This leaves 26,779 um2 of cells with 199 flip-flops (flow bench at tt on the branch's last flow commit),
+still over the budget. The alarm's two comparisons, the rounding sum and the subtraction of the count from
+N10 each remain a separate adder, and sharing one adder between them is the next step.
+
 Layout
 ------
 
