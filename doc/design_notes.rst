@@ -419,9 +419,10 @@ quotient. The flow now maps for area with ripple-carry adders. The numerator is 
 remainder registers, which the division uses in any case: the magnitude is loaded as its ones' complement, a
 carry completes it, two steps multiply it by 5 each, and the product is loaded 7 bits up, so that the first
 quotient bit lies above the register and marks a wide quotient. The division now takes 23 cycles instead of
-19. This leaves 26,779 um2 of cells with 199 flip-flops (flow bench at tt on the branch's last flow commit),
-still over the budget. The alarm's two comparisons, the rounding sum and the subtraction of the count from
-N10 each remain a separate adder, and sharing one adder between them is the next step.
+19. This leaves 26,779 um2 of cells with 199 flip-flops in the routed block, still over the budget (flow
+bench, ``signoff sim signoff/pomtic.toml flow --corner tt``, on commit 55b14cf). The alarm's two comparisons,
+the rounding sum and the subtraction of the count from N10 each remain a separate adder, and sharing one adder
+between them is the next step.
 
 Layout
 ------
