@@ -1,125 +1,254 @@
-"""Reading noise of the sensor, estimated from .noise on the blocks, because ngspice has no periodic noise
-analysis and its devices are silent in a transient.
-
-The capacitor is never reset, so each ramp starts where the last one turned. A crossing that comes late by n/s
-on one ramp also raises the turning point, so the next ramp is longer by n/s too, and crossing errors add up over
-the periods as a random walk instead of cancelling between the two ends of a conversion. Each crossing counts
-with 1/s_rise + 1/s_fall, the white part of the count over N periods grows as sqrt(N) and its relative error
-falls as 1/sqrt(N), and the flicker part moves every period alike and does not average.
-"""
-
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import core_runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-FLICKER_FROM = 10.0
-WHITE_FROM = 1e3
 SETTINGS = {"fast": 6, "fine": 11}
+# readings ten seconds apart
+LOWEST = 0.1
 STEP = 10.0
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+FLICKER = ("flicker", "1overf", "1/f")
+# points a lobe of the window and a decade, and harmonics summed on that grid, below which the window's
+# sidelobes still weigh against a density that changes within one period
+LOBE_POINTS = 32
+DECADE_POINTS = 200
+GRID_HARMONICS = 16
+
+CROSSING_SOURCES = ("vtgen", "bias", "comparator_upper", "comparator_lower")
+CURRENT_SOURCES = ("resistor", "amplifier", "copies")
+CROSSING_GROUPS = {"xvtgen": "vtgen", "xdecouple_v1": "vtgen", "xdecouple_v2": "vtgen",
+                   "xbias": "bias", "xdecouple_pbias": "bias", "xdecouple_nbias": "bias", "xv2i_tail": "bias",
+                   "xv2i_timer": "bias", "xv2i_replica": "bias", "xupper": "comparator_upper",
+                   "xlower": "comparator_lower"}
+# the bias block sets the amplifier's tail, so its share of the current counts with the amplifier
+CURRENT_GROUPS = {"xresistor": "resistor", "xv2i.xcharge": "copies", "xv2i.xfeed": "copies",
+                  "xv2i.xsink_diode": "copies", "xv2i.xdischarge": "copies", "xcharge_switch": "copies",
+                  "xdischarge_switch": "copies", "xv2i": "amplifier", "xbias": "amplifier",
+                  "xdecouple_pbias": "amplifier", "xdecouple_nbias": "amplifier"}
 
 
 class NoiseError(RuntimeError):
     """A spectrum or a figure that the estimate needs is missing or unusable."""
 
 
-def read_spectrum(path, vectors):
-    """Frequencies and one list of densities a vector from an ngspice wrdata file."""
-    frequencies, columns = [], [[] for _ in range(vectors)]
+def read_raw(path):
+    """Frequencies and the named density vectors of an ngspice ascii raw file of a noise spectrum."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise NoiseError(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * vectors:
-            raise NoiseError(f"{path}:{number}: expected {2 * vectors} columns, found {len(words)}")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise NoiseError(f"{path}:{number}: not a finite number")
-        if any(numbers[0] != scale for scale in numbers[2::2]):
-            raise NoiseError(f"{path}:{number}: the vectors have different frequencies")
-        if numbers[0] <= 0 or (frequencies and numbers[0] <= frequencies[-1]):
-            raise NoiseError(f"{path}:{number}: frequencies must rise from above zero")
-        if any(value <= 0 for value in numbers[1::2]):
-            raise NoiseError(f"{path}:{number}: a density is not positive")
-        frequencies.append(numbers[0])
-        for column, value in zip(columns, numbers[1::2]):
-            column.append(value)
-    if len(frequencies) < 2:
-        raise NoiseError(f"{path}: fewer than two frequencies")
-    return frequencies, columns
+    header, marker, values = text.partition("Values:\n")
+    if not marker:
+        raise NoiseError(f"{path}: no values")
+    fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise NoiseError(f"{path}: not a real spectrum")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise NoiseError(f"{path}: no count of variables and points") from None
+    names = [line.split("\t")[2] for line in header.splitlines() if line.startswith("\t")]
+    if len(names) != count or not names or names[0] != "frequency":
+        raise NoiseError(f"{path}: expected {count} variables from frequency, found {len(names)}")
+    words = values.split()
+    if len(words) != points * (count + 1):
+        raise NoiseError(f"{path}: expected {points} points of {count} values, found {len(words)} numbers")
+    try:
+        table = numpy.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if not numpy.array_equal(table[:, 0], numpy.arange(points)):
+        raise NoiseError(f"{path}: the points are out of order")
+    table = table[:, 1:]
+    if not numpy.isfinite(table).all():
+        raise NoiseError(f"{path}: a value is not finite")
+    frequencies = table[:, 0]
+    if points < 2 or frequencies[0] <= 0 or (numpy.diff(frequencies) <= 0).any():
+        raise NoiseError(f"{path}: frequencies must rise from above zero")
+    if (table[:, 1:] < 0).any():
+        raise NoiseError(f"{path}: a density is negative")
+    return frequencies, names[1:], table[:, 1:]
 
 
-def band_power(frequencies, power, low, high):
-    """Integral of a power density from low to high, each segment taken as a power law between its points."""
-    if not frequencies[0] <= low < high <= frequencies[-1] * (1 + 1e-9):
-        raise NoiseError(f"the band {low:g} to {high:g} Hz is outside the spectrum")
+def group_of(name, groups):
+    """The source a device's noise vector belongs to, by its instance path in the deck."""
+    path = re.sub(r"^onoise_[a-z]\.", "", name).split(".")
+    for length in (2, 1):
+        key = ".".join(path[:length])
+        if key in groups:
+            return groups[key]
+        if length == 1 and re.sub(r"\d+$", "", key) in groups:
+            return groups[re.sub(r"\d+$", "", key)]
+    raise NoiseError(f"no source for the device of {name}")
+
+
+def source_powers(runs, groups):
+    """Power densities of each source, white and flicker apart, in each run. runs are (frequencies, names,
+    densities) of one deck's runs, which list the same devices. Each vector that no other extends is one noise
+    generator, and the generators of each run must add up to its total."""
+    frequencies, names, _ = runs[0]
+    for other, other_names, _ in runs[1:]:
+        if other_names != names or not numpy.allclose(other, frequencies, rtol=1e-9):
+            raise NoiseError("the runs of a deck list different devices or frequencies")
+    if "onoise_spectrum" not in names:
+        raise NoiseError("no total output noise in the spectrum")
+    named = set(names)
+    prefixes = {name[:cut] for name in named for cut in range(len(name)) if name[cut] == "_"}
+    leaves = [index for index, name in enumerate(names)
+              if name.startswith("onoise_") and name != "onoise_spectrum" and name not in prefixes]
+    if not leaves:
+        raise NoiseError("the spectrum has no device's noise")
+    powers = {}
+    for index in leaves:
+        part = "flicker" if any(word in names[index] for word in FLICKER) else "white"
+        key = group_of(names[index], groups), part
+        powers[key] = powers.get(key, 0) + numpy.array([densities[:, index] ** 2 for _, _, densities in runs])
+    total = sum(powers.values())
+    for run, (_, _, densities) in enumerate(runs):
+        expected = densities[:, names.index("onoise_spectrum")] ** 2
+        if not numpy.allclose(total[run], expected, rtol=1e-3, atol=1e-12 * expected.max()):
+            raise NoiseError("the devices' noise does not add up to the total")
+    return frequencies, powers
+
+
+def window(frequencies, count, period):
+    """sin^2(pi f N T) / sin^2(pi f T), the weight of a density in the variance of a sum of N samples one period
+    apart."""
+    phase = numpy.pi * numpy.asarray(frequencies) * period
+    below = numpy.sin(phase)
+    near = numpy.abs(below) < 1e-12
+    ratio = numpy.where(near, count, numpy.sin(count * phase) / numpy.where(near, 1, below))
+    return ratio ** 2
+
+
+def density_at(frequencies, power, grid, flicker):
+    """A power density between its simulated points, as a power law where the density is positive throughout and
+    with f S(f) linear in log f otherwise. Below the lowest point flicker follows 1/f and white noise stays flat,
+    and above the highest there is none."""
+    logs = numpy.log(frequencies)
+    if (power > 0).all():
+        values = numpy.exp(numpy.interp(numpy.log(grid), logs, numpy.log(power)))
+    else:
+        values = numpy.interp(numpy.log(grid), logs, frequencies * power) / grid
+    low = grid < frequencies[0]
+    values[low] = power[0] * (frequencies[0] / grid[low] if flicker else 1)
+    values[grid > frequencies[-1] * (1 + 1e-9)] = 0
+    return values
+
+
+def integrate(frequencies, terms, count, period, flicker, lowest=LOWEST):
+    """The integral from lowest to the top of the spectrum of the window times the sum of each term's power
+    density, given on frequencies, and its weight, a function of frequency. Up to GRID_HARMONICS times the
+    oscillation frequency it is summed on a grid that resolves the window's lobes, and above that each period of
+    the window, which holds N/T, is taken at its harmonic."""
+    if lowest <= 0 or count < 1 or period <= 0:
+        raise NoiseError("the lowest frequency, count and period must be positive")
+
+    def weighted(grid):
+        return sum(density_at(frequencies, power, grid, flicker) * weight(grid) for power, weight in terms)
+
+    edge = (GRID_HARMONICS + 0.5) / period
     total = 0.0
-    for f1, f2, p1, p2 in zip(frequencies, frequencies[1:], power, power[1:]):
-        start, stop = max(f1, low), min(f2, high)
-        if stop <= start:
-            continue
-        exponent = math.log(p2 / p1) / math.log(f2 / f1)
-        level = p1 * (start / f1) ** exponent
-        ratio = stop / start
-        if abs(exponent + 1) < 1e-9:
-            total += level * start * math.log(ratio)
-        else:
-            total += level * start * (ratio ** (exponent + 1) - 1) / (exponent + 1)
+    if lowest < edge:
+        grid = numpy.union1d(numpy.geomspace(lowest, edge, max(2, int(DECADE_POINTS * math.log10(edge / lowest)))),
+                             numpy.arange(0, edge, 1 / (LOBE_POINTS * count * period)))
+        grid = grid[grid >= lowest]
+        total += numpy.trapezoid(window(grid, count, period) * weighted(grid), grid)
+    first = max(GRID_HARMONICS + 1, math.ceil(lowest * period - 0.5))
+    harmonics = numpy.arange(first, math.floor(frequencies[-1] * period + 0.5) + 1) / period
+    if len(harmonics):
+        total += count / period * weighted(harmonics).sum()
     return total
 
 
-def response(output, referred):
-    """|H(f)/H(0)|^2 of a comparator from its output and input-referred densities, H(0) at the lowest frequency."""
-    gains = [(out / inp) ** 2 for out, inp in zip(output, referred)]
-    return [gain / gains[0] for gain in gains]
+def flat(grid):
+    return numpy.ones_like(grid)
 
 
-def corner_frequency(frequencies, weight):
-    """The first frequency at which the weight has fallen to one half, the -3 dB point."""
-    for f1, f2, w1, w2 in zip(frequencies, frequencies[1:], weight, weight[1:]):
-        if w1 >= 0.5 > w2:
-            return f1 * (f2 / f1) ** (math.log(0.5 / w1) / math.log(w2 / w1))
-    raise NoiseError("the comparator's response does not fall to -3 dB within the spectrum")
+def crossing_variance(frequencies, upper, lower, both, rise_slope, fall_slope, count, period, flicker):
+    """Variance of the time of N periods from one source's power densities at the two crossings, upper and lower,
+    and of the difference of its shifts there, both. The lower crossing comes one falling ramp after the upper one,
+    and the two shifts are taken in phase, so the difference gives their correlation."""
+    weight = 1 / rise_slope + 1 / fall_slope
+    falling = period / (fall_slope * weight)
+
+    def delay(grid):
+        return -2 * numpy.cos(2 * numpy.pi * grid * falling)
+
+    terms = ((upper, flat), (lower, flat), ((upper + lower - both) / 2, delay))
+    return weight ** 2 * integrate(frequencies, terms, count, period, flicker)
 
 
-def split_rms(frequencies, density, weight):
-    """White and flicker rms of a density weighted by a comparator's response."""
-    power = [value ** 2 * share for value, share in zip(density, weight)]
-    white = band_power(frequencies, power, WHITE_FROM, frequencies[-1])
-    flicker = band_power(frequencies, power, FLICKER_FROM, WHITE_FROM)
-    return math.sqrt(white), math.sqrt(flicker)
+def current_variance(frequencies, charge, discharge, both, rise_slope, fall_slope, count, period, flicker):
+    """Variance of the time of N periods from one source's relative power densities in the charge and discharge
+    currents and in their sum, both. Each ramp integrates its own current over its part of the period, and a
+    source that moves both currents moves them in phase, so the sum gives their correlation."""
+    rising = period / (rise_slope * (1 / rise_slope + 1 / fall_slope))
+
+    def ramps(grid):
+        omega = 2 * numpy.pi * grid
+        turn = numpy.exp(-1j * omega * rising)
+        return (1 - turn) / (1j * omega), (turn - numpy.exp(-1j * omega * period)) / (1j * omega)
+
+    def rise(grid):
+        return numpy.abs(ramps(grid)[0]) ** 2
+
+    def fall(grid):
+        return numpy.abs(ramps(grid)[1]) ** 2
+
+    def shared(grid):
+        up, down = ramps(grid)
+        return 2 * numpy.real(up * numpy.conj(down))
+
+    terms = ((charge, rise), (discharge, fall), ((both - charge - discharge) / 2, shared))
+    return integrate(frequencies, terms, count, period, flicker)
 
 
-def reading_noise(upper, lower, flicker, rise_slope, fall_slope, period, alpha, fref):
-    """Period jitter and reading noise from the rms noise in V at the crossings: the white noise of the upper and
-    lower crossing, and the flicker of both together. Slopes in V/s, period in s, alpha in 1/K, fref in Hz."""
+def reading_noise(crossings, currents, rise_slope, fall_slope, period, alpha, fref):
+    """Each source's white and flicker parts and each setting's reading noise. crossings maps (source, part) to
+    frequencies and the power densities at the upper and lower crossing and of their difference in V^2/Hz;
+    currents maps (source, part) to frequencies and the relative power densities of the charge and discharge
+    currents and of their sum in 1/Hz. Slopes in V/s, period in s, alpha in 1/K, fref in Hz."""
     if min(rise_slope, fall_slope, period, fref) <= 0 or alpha == 0:
         raise NoiseError("slopes, period and reference must be positive and alpha not zero")
     weight = 1 / rise_slope + 1 / fall_slope
-    jitter = weight * math.hypot(upper, lower)
-    drift = weight * flicker
-    figures = {"period_jitter_ns": jitter * 1e9, "period_flicker_ns": drift * 1e9}
+    figures = {}
     for name, bits in SETTINGS.items():
         count = 2 ** bits
-        white = jitter / period / math.sqrt(count)
-        figures[f"{name}_white_c"] = white / abs(alpha)
-        figures[f"{name}_noise_c"] = math.hypot(white, drift / period) / abs(alpha)
+        figures[f"{name}_window_ms"] = count * period * 1e3
+        parts = {"white": 0.0, "flicker": 0.0}
+        for (source, part), (frequencies, *densities) in sorted(crossings.items()):
+            variance = crossing_variance(frequencies, *densities, rise_slope, fall_slope, count, period,
+                                         part == "flicker")
+            figures[f"{name}_{source}_{part}_uv"] = math.sqrt(max(variance, 0)) / (count * weight) * 1e6
+            parts[part] += variance
+        for (source, part), (frequencies, *densities) in sorted(currents.items()):
+            variance = current_variance(frequencies, *densities, rise_slope, fall_slope, count, period,
+                                        part == "flicker")
+            figures[f"{name}_{source}_{part}_ppm"] = math.sqrt(max(variance, 0)) / (count * period) * 1e6
+            parts[part] += variance
+        scale = 1 / (count * period * abs(alpha))
+        figures[f"{name}_white_c"] = math.sqrt(parts["white"]) * scale
+        figures[f"{name}_flicker_c"] = math.sqrt(parts["flicker"]) * scale
+        figures[f"{name}_noise_c"] = math.sqrt(parts["white"] + parts["flicker"]) * scale
         figures[f"{name}_lsb_c"] = 1 / (count * fref * abs(alpha) * period)
     return figures
+
+
+def noise_bandwidth(frequencies, output, referred):
+    """The integral of |H(f)/H(0)|^2 of a comparator from its output and input-referred densities, H(0) at the
+    lowest frequency."""
+    gains = (output / referred) ** 2
+    return numpy.trapezoid(gains / gains[0], frequencies)
 
 
 def figures_of(text, names):
@@ -153,68 +282,55 @@ def simulate(name, body, temp, fixture=False):
                              f".temp {temp}\n{text}")
 
 
+def by_source(folder, names, groups):
+    """The power densities of each source and part from one deck's three spectra, as (frequencies, first,
+    second, combined)."""
+    frequencies, powers = source_powers([read_raw(folder / f"{name}.raw") for name in names], groups)
+    return {key: (frequencies, *runs) for key, runs in powers.items()}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = float(os.environ["SIGNOFF_FREF"])
 
-    for name in ("upper_noise", "lower_noise", "upper_crossing", "lower_crossing", "v1_noise", "v2_noise",
-                 "swing_noise"):
-        (folder / f"{name}.txt").unlink(missing_ok=True)
-    blocks = figures_of(simulate("noise", "noise.sp", temp), ["above_op", "below_op", "above_crossing",
-                                                                "below_crossing", "upper_offset_mv",
+    spectra = ("upper_crossing", "lower_crossing", "crossings", "charge_current", "discharge_current",
+               "both_currents")
+    for name in spectra:
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+    blocks = figures_of(simulate("noise", "noise.sp", temp), ["above_crossing", "below_crossing", "upper_gain",
+                                                                "lower_gain", "upper_offset_mv",
                                                                 "lower_offset_mv"])
-    for name in ("above_op", "below_op", "above_crossing", "below_crossing"):
+    for name in ("above_crossing", "below_crossing"):
         if not 0.25 * vdd < blocks[name] < 0.75 * vdd:
             raise NoiseError(f"{name} = {blocks[name]:g} V, the comparator is not at its trip point")
-    pairs = {name: read_spectrum(folder / f"{name}.txt", 2)
-             for name in ("upper_noise", "lower_noise", "upper_crossing", "lower_crossing")}
-    singles = {name: read_spectrum(folder / f"{name}_noise.txt", 1) for name in ("v1", "v2", "swing")}
-    frequencies = pairs["upper_noise"][0]
-    if any(grid != frequencies for grid, _ in list(pairs.values()) + list(singles.values())):
-        raise NoiseError("the spectra have different frequencies")
-    weights = {name: response(*columns) for name, (_, columns) in pairs.items()}
+    converter = figures_of(simulate("current", "noise_current.sp", temp), ["charge_na", "discharge_na"])
+    crossings = by_source(folder, spectra[:3], CROSSING_GROUPS)
+    currents = by_source(folder, spectra[3:], CURRENT_GROUPS)
+    missing = [source for source in CROSSING_SOURCES if (source, "white") not in crossings] + [
+        source for source in CURRENT_SOURCES if (source, "white") not in currents]
+    if missing:
+        raise NoiseError(f"no noise from {', '.join(missing)}")
 
-    rms, printed = {}, {}
-    # the comparators are flat below WHITE_FROM, so either weight serves the swing's flicker
-    for name, density, weight in (("upper", pairs["upper_noise"][1][1], weights["upper_noise"]),
-                                  ("lower", pairs["lower_noise"][1][1], weights["lower_noise"]),
-                                  ("v1", singles["v1"][1][0], weights["upper_noise"]),
-                                  ("v2", singles["v2"][1][0], weights["lower_noise"]),
-                                  ("swing", singles["swing"][1][0], weights["upper_noise"]),
-                                  ("upper_crossing", pairs["upper_crossing"][1][1], weights["upper_crossing"]),
-                                  ("lower_crossing", pairs["lower_crossing"][1][1], weights["lower_crossing"])):
-        white, flicker = split_rms(frequencies, density, weight)
-        rms[name] = white, flicker
-        printed[f"{name}_noise_uv"] = math.hypot(white, flicker) * 1e6
-        printed[f"{name}_white_uv"] = white * 1e6
-        printed[f"{name}_flicker_uv"] = flicker * 1e6
+    printed = {"lowest_frequency_hz": LOWEST}
     for name in ("upper", "lower"):
-        weight = weights[f"{name}_noise"]
-        printed[f"{name}_bandwidth_khz"] = corner_frequency(frequencies, weight) / 1e3
-        printed[f"{name}_noise_bandwidth_khz"] = band_power(frequencies, weight, frequencies[0],
-                                                             frequencies[-1]) / 1e3
+        frequencies, names, densities = read_raw(folder / f"{name}_crossing.raw")
+        output, referred = (densities[:, names.index(vector)] for vector in ("onoise_spectrum", "inoise_spectrum"))
+        printed[f"{name}_noise_bandwidth_khz"] = noise_bandwidth(frequencies, output, referred) / 1e3
 
     # alpha over 10 K towards the middle of the range
     other = temp + STEP if temp + STEP <= 70 else temp - STEP
     names = ["period_us", "rise_slope_mv_per_us", "fall_slope_mv_per_us"]
     core = figures_of(simulate("period", "noise_period.sp", temp, fixture=True), names)
     shifted = figures_of(simulate("period_shifted", "noise_period.sp", other, fixture=True), names)
-    period = core["period_us"] * 1e-6
     alpha = (shifted["period_us"] - core["period_us"]) / (core["period_us"] * (other - temp))
-    printed["period_us"] = core["period_us"]
-    printed["rise_slope_mv_per_us"] = core["rise_slope_mv_per_us"]
-    printed["fall_slope_mv_per_us"] = core["fall_slope_mv_per_us"]
+    printed.update(core)
     printed["alpha_pct_per_k"] = alpha * 100
-    printed["upper_offset_mv"] = blocks["upper_offset_mv"]
-    printed["lower_offset_mv"] = blocks["lower_offset_mv"]
-    # white from the whole crossings, which hold the coupling between threshold and comparator; flicker from the
-    # swing, because V2 follows V1 and only their difference sets the period
-    flicker = math.sqrt(rms["swing"][1] ** 2 + rms["upper"][1] ** 2 + rms["lower"][1] ** 2)
-    printed.update(reading_noise(rms["upper_crossing"][0], rms["lower_crossing"][0], flicker,
-                                 core["rise_slope_mv_per_us"] * 1e3, core["fall_slope_mv_per_us"] * 1e3, period,
-                                 alpha, fref))
+    printed.update(blocks)
+    printed.update(converter)
+    printed.update(reading_noise(crossings, currents, core["rise_slope_mv_per_us"] * 1e3,
+                                 core["fall_slope_mv_per_us"] * 1e3, core["period_us"] * 1e-6, alpha, fref))
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 
