@@ -369,8 +369,18 @@ def bench(monkeypatch, folder, cases, spectra=CROSSING_RUNS, logs=None):
 def test_run_prints_every_source_and_setting(monkeypatch, tmp_path, capsys, cases):
     bench(monkeypatch, tmp_path, cases)
     noise.main()
-    figures = noise.figures_of(capsys.readouterr().out, ["alpha_pct_per_k", "fast_noise_c", "fine_noise_c",
-                                                         "fine_lsb_c", "upper_noise_bandwidth_khz"])
+    sources = [f"{setting}_{source}_{part}_{unit}" for setting in ("fast", "fine") for part in ("white", "flicker")
+               for sources, unit in ((noise.CROSSING_SOURCES, "uv"), (noise.CURRENT_SOURCES, "ppm"))
+               for source in sources]
+    figures = noise.figures_of(capsys.readouterr().out, sources + [
+        "alpha_pct_per_k", "fast_noise_c", "fine_noise_c", "fine_lsb_c", "upper_noise_bandwidth_khz",
+        "lowest_frequency_hz", "fast_window_ms", "fine_window_ms"])
+    # the bias's and the converter's resistors make thermal noise only
+    silent = {f"{setting}_{source}" for setting in ("fast", "fine")
+              for source in ("bias_flicker_uv", "resistor_flicker_ppm")}
+    assert [name for name in sources if figures[name] == 0] == [name for name in sources if name in silent]
+    assert figures["lowest_frequency_hz"] == 0.1
+    assert (figures["fast_window_ms"], figures["fine_window_ms"]) == approx((64 * 0.02, 2048 * 0.02))
     assert figures["alpha_pct_per_k"] == approx(-0.3)
     assert figures["fine_lsb_c"] == approx(1 / (2048 * 0.003 * 20), rel=1e-5)
     assert 0 < figures["fine_noise_c"] < figures["fast_noise_c"]
