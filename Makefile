@@ -1,14 +1,57 @@
 CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/pomtic.toml
+CROSSING_CONFIG := benches/crossings.toml
 CORE_CONFIG := signoff/pomtic_core.toml
 COSIM := build/cosim/pomtic_ctrl.vvp
 GDS := build/gds/pomtic_core.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim gds sim sweep mc crossings test layout pex picture model logic
+.PHONY: all check cosim gds sim sweep mc crossings test layout pex picture model logic
+
+# corners as locked, and the crossing corners, read before any folder is touched
+CORNER_NAMES = awk '/^\[\[corner\]\]/ {block = 1; next} block && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); \
+	print; block = 0}'
+CORNERS := $(shell $(CORNER_NAMES) signoff/pomtic.limits.toml)
+CROSSING_CORNERS := $(shell $(CORNER_NAMES) $(CROSSING_CONFIG))
+
+ifneq ($(filter sim sweep model pex,$(MAKECMDGOALS)),)
+ifeq ($(CORNERS),)
+$(error no corner found in signoff/pomtic.limits.toml)
+endif
+ifneq ($(filter-out $(CORNERS) $(CROSSING_CORNERS),$(CORNER))$(words $(CORNER)),1)
+$(error CORNER=$(CORNER) is not a corner. Give CORNER one of $(CORNERS) (locked in signoff/pomtic.limits.toml) or one of \
+  the crossings $(CROSSING_CORNERS) (benches/crossings.toml))
+endif
+endif
+ifneq ($(filter sim pex,$(MAKECMDGOALS)),)
+ifneq ($(shell awk -v temp='$(TEMP)' 'BEGIN { if (temp ~ /^[0-9]+(\.[0-9]+)?$$/ && temp + 0 <= 70) print "ok" }'),ok)
+$(error TEMP=$(TEMP) is not a temperature of the specification. Give TEMP a number of degrees C from 0 to 70)
+endif
+endif
+
+# a crossing corner runs from the crossings configuration, which holds every bench of the sensor too
+SIM_CONFIG := $(if $(filter $(CORNER),$(CORNERS)),$(CONFIG),$(CROSSING_CONFIG))
 
 all: cosim gds
+
+# the tools that .ci/run uses, the kit and the Python with the klayout module
+TOOLS := make patch ngspice iverilog vvp klayout openroad yosys signoff python3
+
+check:
+	@missing=0; \
+	for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing: the command $$tool is not on PATH"; missing=1; }; \
+	done; \
+	if [ -z "$$PDK_ROOT" ]; then echo "missing: PDK_ROOT is not set"; missing=1; \
+	elif [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" ] || [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" ]; then \
+	  echo "missing: the IHP SG13G2 kit under $$PDK_ROOT/ihp-sg13g2 (libs.tech/ngspice and libs.tech/klayout)"; missing=1; fi; \
+	if [ -z "$$PYTHON_EXE" ]; then echo "missing: PYTHON_EXE is not set"; missing=1; \
+	elif ! "$$PYTHON_EXE" -c "import klayout.db" 2>/dev/null; then \
+	  echo "missing: the klayout module in $$PYTHON_EXE"; missing=1; fi; \
+	python3 -c "import pytest" 2>/dev/null || echo "note: python3 has no pytest, which .ci/run installs with pip"; \
+	if [ $$missing = 1 ]; then exit 1; fi; \
+	echo "check: every tool, the kit and the klayout module are present"
 
 cosim: $(COSIM)
 
@@ -22,14 +65,16 @@ $(GDS): layout/pomtic_core.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -rd output=$@ -r layout/pomtic_core.py
 
+# each corner and temperature has a folder of its own, because signoff sim empties --out before it reads its
+# arguments
 sim: all
-	signoff sim $(CONFIG) sensor --corner $(CORNER) --at temp=$(TEMP)
+	signoff sim $(SIM_CONFIG) sensor --corner $(CORNER) --at temp=$(TEMP) --out build/sim/$(CORNER)_$(TEMP)
 
 sweep: all
-	signoff sim $(CONFIG) sweep --corner $(CORNER)
+	signoff sim $(SIM_CONFIG) sweep --corner $(CORNER) --out build/sweep/$(CORNER)
 
 mc: all
-	signoff sim $(CONFIG) period --corner tt --samples 200
+	signoff sim $(CONFIG) period --corner tt --samples 200 $(if $(JOBS),-j $(JOBS)) --out build/mc/tt
 
 # crossings of the ranges outside the locked corners, each bench once, outside CI (VIEW=--schematic for the
 # schematic core)
@@ -51,8 +96,8 @@ layout: gds
 	python3 layout/rules.py $(GDS)
 
 pex: all
-	signoff extract $(CORE_CONFIG) pomtic_core
-	signoff sim $(CONFIG) sensor --corner $(CORNER) --at temp=$(TEMP)
+	signoff extract $(CORE_CONFIG) pomtic_core --out build/pex/extract
+	signoff sim $(SIM_CONFIG) sensor --corner $(CORNER) --at temp=$(TEMP) --out build/pex/$(CORNER)_$(TEMP)
 
 picture: gds
 	$(KLAYOUT) -rd input=$(GDS) -rd output=doc/pomtic_core_layout.png -r layout/picture.py
@@ -77,7 +122,7 @@ test: all
 
 # fitted parameters and figures at one corner
 model: all
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim $(SIM_CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/command.log
 
 logic:

@@ -1,6 +1,3 @@
-"""Time for the bias line, V1, V2 and the resistor voltage (so I in R) to settle after the supply ramp of
-benches/bias_start.sp, and the overshoot of the resistor voltage."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Transient runs of pomtic_core for the command benches, one ngspice process at a time."""
-
 import os
 import re
 import subprocess

@@ -1,6 +1,3 @@
-"""Loop gain of the voltage-to-current converter (benches/loop.sp), with the wire loads of its amplifier and
-resistor nets taken from the core's extracted netlist in place of the deck's estimates."""
-
 import os
 import re
 import sys

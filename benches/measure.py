@@ -1,5 +1,3 @@
-"""Period, trim and supply figures from simulated oscillator waveforms."""
-
 import math
 from typing import NamedTuple
 

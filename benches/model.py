@@ -1,5 +1,3 @@
-"""Fit of the core model at the corner's process and supply, and the model's figures with the controller."""
-
 import os
 import subprocess
 import sys
@@ -16,6 +14,12 @@ ENDS = [0, 70]
 SUPPLIES = [1.08, 1.32]
 FREF = 1e6
 SETTINGS = {"fast": 6, "fine": 11}
+UNITS = {
+    "V1_0": "v", "V1_SLOPE": "v_per_k", "V1_CURVE": "v_per_k2", "V2_0": "v", "V2_SLOPE": "v_per_k",
+    "V2_CURVE": "v_per_k2", "ICH_0": "a", "ICH_TC": "per_k", "IDIS_0": "a", "IDIS_TC": "per_k", "CEFF": "f",
+    "TU_0": "s", "TU_TC": "per_k", "TL_0": "s", "TL_TC": "per_k", "START": "s", "SUPPLY_SLOPE": "per_v",
+    "VDD": "v",
+}
 
 THRESHOLDS = """pomtic_vtgen thresholds on the bias at {temp} C
 .include "{header}"
@@ -287,19 +291,30 @@ def comparator_delays(folder, files, vdd, v1, v2, ich, idis, ceff):
     return upper, lower
 
 
-def run_model(folder, parameters):
-    """Compile the model with the controller at the fitted parameters, and return its transcript."""
-    binary = folder / "model_bench.vvp"
+def delay_parameters(upper, lower, upper_slope, lower_slope, start_edge):
+    """TU_0, TU_TC, TL_0, TL_TC and START for the delays at 27 C, each with its slope in s/K held, and the first
+    edge start_edge after the bias, less the delay of the first ramp."""
+    return {"TU_0": upper, "TU_TC": upper_slope / upper, "TL_0": lower, "TL_TC": lower_slope / lower,
+            "START": max(0.0, start_edge - upper)}
+
+
+def run_model(folder, parameters, name="model_bench", table_only=False):
+    """Compile the model with the controller at the parameters given, and return its transcript. With table_only
+    the bench prints the model's period table and converts nothing."""
+    binary = folder / f"{name}.vvp"
     overrides = [f"-Pmodel_bench.{name}={value!r}" for name, value in parameters.items()]
     sources = [ROOT / "rtl/pomtic_ctrl.sv", ROOT / "model/pomtic_core_model.sv", ROOT / "benches/model_bench.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), "-s", "model_bench", *overrides,
                            *map(str, sources)], capture_output=True, text=True)
-    if done.returncode != 0:
+    # iverilog exits 0 on a parameter value it cannot read and keeps the default
+    if done.returncode != 0 or "error" in done.stderr.lower():
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "model bench done" not in done.stdout or "overflow" in done.stdout:
-        raise BenchError("the model bench did not finish; see model_bench.log")
+    marker = "model bench table done" if table_only else "model bench done"
+    done = subprocess.run(["vvp", "-n", str(binary), *(["+table_only"] if table_only else [])], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or marker not in done.stdout or "overflow" in done.stdout:
+        raise BenchError(f"the model bench did not finish; see {name}.log")
     return done.stdout
 
 
@@ -342,10 +357,10 @@ def main():
 
     # the comparator bench gives the relative slope of the delay to the osc edge, the turn is held
     upper, lower = comparator_delays(folder, files, vdd, v1, v2, ich, idis, ceff)
-    tu_tc = fit.relative_line(TEMPERATURES, upper)[1] * timing["upper_delay"] / tu_0
-    tl_tc = fit.relative_line(TEMPERATURES, lower)[1] * timing["lower_delay"] / tl_0
-    first_ramp = ceff * v1_fit[0] / charge_27 + tu_0
-    start = max(0.0, timing["first_edge"] - 1e-6 - first_ramp)
+    upper_slope = fit.relative_line(TEMPERATURES, upper)[1] * timing["upper_delay"]
+    lower_slope = fit.relative_line(TEMPERATURES, lower)[1] * timing["lower_delay"]
+    start_edge = timing["first_edge"] - 1e-6 - ceff * v1_fit[0] / charge_27
+    delays = delay_parameters(tu_0, tl_0, upper_slope, lower_slope, start_edge)
 
     # the supply term from the core at 27 C at both ends of the supply range and at the corner's own supply,
     # whose run is the one above
@@ -359,15 +374,15 @@ def main():
         "V1_0": v1_fit[0], "V1_SLOPE": v1_fit[1], "V1_CURVE": v1_fit[2],
         "V2_0": v2_fit[0], "V2_SLOPE": v2_fit[1], "V2_CURVE": v2_fit[2],
         "ICH_0": ich_fit[0], "ICH_TC": ich_fit[1], "IDIS_0": idis_fit[0], "IDIS_TC": idis_fit[1],
-        "CEFF": ceff, "TU_0": tu_0, "TU_TC": tu_tc, "TL_0": tl_0, "TL_TC": tl_tc,
-        "START": start, "SUPPLY_SLOPE": supply_slope, "VDD": vdd,
+        "CEFF": ceff, "TU_0": delays["TU_0"], "TU_TC": delays["TU_TC"], "TL_0": delays["TL_0"],
+        "TL_TC": delays["TL_TC"], "START": delays["START"], "SUPPLY_SLOPE": supply_slope, "VDD": vdd,
     }
     for name, value in parameters.items():
-        print(f"{name.lower()} = {value:.6g}")
+        print(f"{name.lower()}_{UNITS[name]} = {value:.6g}")
     print(f"upper_delay_osc_ns = {timing['upper_delay'] * 1e9:.2f}")
     print(f"lower_delay_osc_ns = {timing['lower_delay'] * 1e9:.2f}")
-    print(f"core_v1_27c = {timing['v1']:.6g}")
-    print(f"core_v2_27c = {timing['v2']:.6g}")
+    print(f"core_v1_27c_v = {timing['v1']:.6g}")
+    print(f"core_v2_27c_v = {timing['v2']:.6g}")
     print(f"core_period_27c_us = {timing['period'] * 1e6:.5f}")
     for supply, period in zip(supplies, supply_periods):
         print(f"core_period_27c_{round(supply * 100)}_us = {period * 1e6:.5f}")
@@ -397,7 +412,16 @@ def main():
     for setting, temp, count, expected, _ in conversions:
         worst_count = max(worst_count, abs(count - expected))
     print(f"count_error_lsb = {worst_count:.4f}")
+
+    # the same model with the delays as measured to the osc edge, before they are grown to the 27 C period
+    unscaled = dict(parameters, **delay_parameters(timing["upper_delay"], timing["lower_delay"], upper_slope,
+                                                   lower_slope, start_edge))
+    unscaled_periods = dict(fit.read_period_table(run_model(folder, unscaled, "model_bench_unscaled", True)))
+    for temp in ENDS:
+        print(f"unscaled_model_period_{temp}c_us = {unscaled_periods[float(temp)] * 1e6:.5f}")
     print(f"agreement_pct = {fit.agreement({temp: model_periods[temp] for temp in core_periods}, core_periods):.4f}")
+    print(f"unscaled_agreement_pct = "
+          f"{fit.agreement({temp: unscaled_periods[temp] for temp in core_periods}, core_periods):.4f}")
 
 
 if __name__ == "__main__":

@@ -94,6 +94,10 @@ module model_bench;
   initial begin
     for (int step = 0; step <= 700; step++)
       $display("period %0.1f %0.9e", step / 10.0, core.period(step / 10.0));
+    if ($test$plusargs("table_only")) begin
+      $display("model bench table done");
+      $finish;
+    end
 
     repeat (3) @(posedge clk_ref);
     rst_n = 1'b1;

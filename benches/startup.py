@@ -1,5 +1,3 @@
-"""First valid oscillator edge after the supply ramp and after the enable edge of benches/startup.sp."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Reading shift over a 1.08 to 1.32 V supply at 27 C, with the slope of the trim points at 1.2 V."""
-
 import sys
 
 import core_runs

@@ -1,5 +1,3 @@
-"""Reading error after a two-point trim at 10 and 60 C, over 0 to 70 C at the corner's process and supply."""
-
 import os
 import sys
 
@@ -16,7 +14,7 @@ def main():
         print(f"period_{temp}c_us = {period * 1e6:.5f}")
     readings = measure.two_point_trim(TEMPERATURES, periods)
     for temp, reading in zip(TEMPERATURES, readings):
-        print(f"error_{temp}c = {reading - temp:.4f}")
+        print(f"error_{temp}c_c = {reading - temp:.4f}")
     slope = (periods[TEMPERATURES.index(60)] - periods[TEMPERATURES.index(10)]) / 50
     print(f"alpha_pct_per_k = {slope / periods[TEMPERATURES.index(30)] * 100:.5f}")
     print(f"error_c = {abs(measure.worst_error(TEMPERATURES, readings)):.4f}")

@@ -1,5 +1,3 @@
-"""Reading shift per mV of vref at 27 C and the corner's supply, with the slope of the trim points at 10 and 60 C."""
-
 import os
 import sys
 

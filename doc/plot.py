@@ -1,12 +1,10 @@
-"""Datasheet curves from the run folders of a signoff run and of the mismatch run."""
-
 import argparse
 import re
 import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
-FIGURE = re.compile(r"^(period|error)_(\d+)c(?:_us)? = (\S+)$")
+FIGURE = re.compile(r"^(period_(\d+)c_us|error_(\d+)c_c) = (\S+)$")
 ENABLE_EDGE = 350e-6
 
 
@@ -17,8 +15,8 @@ def sweep_curves(run, corner):
     for line in path.read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            target = periods if match.group(1) == "period" else errors
-            target[int(match.group(2))] = float(match.group(3))
+            target = periods if match.group(2) else errors
+            target[int(match.group(2) or match.group(3))] = float(match.group(4))
     if not periods or set(periods) != set(errors):
         sys.exit(f"{path}: no sweep figures")
     temperatures = sorted(periods)

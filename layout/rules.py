@@ -1,7 +1,3 @@
-"""Two of the kit's rules measured on a drawn layout: the distance from N+ diffusion outside an n-well to the
-nearest substrate tie (LU.b), and the space beside wide metal. Exits 1 on a violation and 2 when the layout
-cannot be read."""
-
 import math
 import sys
 from dataclasses import dataclass

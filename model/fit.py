@@ -1,5 +1,3 @@
-"""Parameters of the core model from block and core runs, and the model's figures from its period table."""
-
 import math
 import re
 

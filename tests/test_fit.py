@@ -180,3 +180,32 @@ def test_read_period_table_refuses_garbled():
 def test_read_conversions_refuses_missing_or_garbled(name):
     with pytest.raises(fit.FitError):
         bench.read_conversions((CASES / name).read_text())
+
+
+def test_delay_parameters_hold_each_slope_in_either_order():
+    delays = bench.delay_parameters(400e-9, 300e-9, -2e-12, -1e-12, 5e-6)
+    assert delays["TU_0"] * delays["TU_TC"] == pytest.approx(-2e-12)
+    assert delays["TL_0"] * delays["TL_TC"] == pytest.approx(-1e-12)
+    assert delays["START"] == pytest.approx(5e-6 - 400e-9)
+    swapped = bench.delay_parameters(300e-9, 400e-9, -1e-12, -2e-12, 5e-6)
+    assert (swapped["TU_0"], swapped["TL_0"]) == (300e-9, 400e-9)
+    assert swapped["TU_TC"] == pytest.approx(delays["TL_TC"])
+    assert bench.delay_parameters(400e-9, 300e-9, 0.0, 0.0, 100e-9)["START"] == 0.0
+
+
+MODEL = {"V1_0": 0.27, "V1_SLOPE": 0.0, "V1_CURVE": 0.0, "V2_0": 0.17, "V2_SLOPE": 0.0, "V2_CURVE": 0.0,
+         "ICH_0": 50e-9, "ICH_TC": 0.0, "IDIS_0": 40e-9, "IDIS_TC": 0.0, "CEFF": 4e-12, "TU_0": 400e-9,
+         "TU_TC": -1e-3, "TL_0": 300e-9, "TL_TC": 0.0, "START": 0.0, "SUPPLY_SLOPE": 0.0, "VDD": 1.2}
+
+
+def test_model_table_known_period(tmp_path):
+    table = dict(fit.read_period_table(bench.run_model(tmp_path, MODEL, "table", table_only=True)))
+    ramps = 4e-12 * 0.1 * (1 / 50e-9 + 1 / 40e-9)
+    assert table[27.0] == pytest.approx(ramps + 2 * (400e-9 + 300e-9), rel=1e-6)
+    assert table[70.0] == pytest.approx(ramps + 2 * (400e-9 * (1 - 43e-3) + 300e-9), rel=1e-6)
+    assert (tmp_path / "table.log").exists()
+
+
+def test_model_refuses_a_bench_that_does_not_compile(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run_model(tmp_path, dict(MODEL, CEFF="garbled"), "garbled", table_only=True)
