@@ -45,33 +45,33 @@ tran 10n 60u
 let unitp = -i(vunitpa)
 let unitn = i(vunitna)
 let unitpb = -i(vunitpb)
-meas tran finala avg unitp from=55u to=60u
-meas tran finaln avg unitn from=55u to=60u
-meas tran finalb avg unitpb from=55u to=60u
-meas tran supplya avg i(vdda) from=55u to=60u
-meas tran offb avg i(vddb) from=20u to=29u
-meas tran kick max v(xbiasa.kick) from=55u to=60u
+meas tran unit_a avg unitp from=55u to=60u
+meas tran unit_n_a avg unitn from=55u to=60u
+meas tran unit_enable_a avg unitpb from=55u to=60u
+meas tran supply_a avg i(vdda) from=55u to=60u
+meas tran off_a avg i(vddb) from=20u to=29u
+meas tran kick_v max v(xbiasa.kick) from=55u to=60u
 
-let lowa = 0.99*finala
-let higha = 1.01*finala
-let lowb = 0.99*finalb
-let highb = 1.01*finalb
-let ta_low = -1
-let ta_high = 0
-let tb_low = -1
-let tb_high = 30u
-meas tran ta_low when unitp=lowa cross=last
-meas tran ta_high when unitp=higha cross=last
-meas tran tb_low when unitpb=lowb cross=last
-meas tran tb_high when unitpb=highb cross=last
+let lowa = 0.99*unit_a
+let higha = 1.01*unit_a
+let lowb = 0.99*unit_enable_a
+let highb = 1.01*unit_enable_a
+let supply_low_s = -1
+let supply_high_s = 0
+let enable_low_s = -1
+let enable_high_s = 30u
+meas tran supply_low_s when unitp=lowa cross=last
+meas tran supply_high_s when unitp=higha cross=last
+meas tran enable_low_s when unitpb=lowb cross=last
+meas tran enable_high_s when unitpb=highb cross=last
 
-let settle_supply = ta_low
-if ta_high > ta_low
-  let settle_supply = ta_high
+let settle_supply = supply_low_s
+if supply_high_s > supply_low_s
+  let settle_supply = supply_high_s
 end
-let settle_enable = tb_low
-if tb_high > tb_low
-  let settle_enable = tb_high
+let settle_enable = enable_low_s
+if enable_high_s > enable_low_s
+  let settle_enable = enable_high_s
 end
 let settle_enable = settle_enable - 30.01u
 let settle = settle_supply
@@ -79,20 +79,20 @@ if settle_enable > settle
   let settle = settle_enable
 end
 
-if ta_low < 0 or tb_low < 0
+if supply_low_s < 0 or enable_low_s < 0
   echo error = settling band never reached
   let settle = 1
 end
 
-let unit_na = finala*1e9
-let unit_n_na = finaln*1e9
-let unit_b_na = finalb*1e9
+let unit_na = unit_a*1e9
+let unit_n_na = unit_n_a*1e9
+let unit_b_na = unit_enable_a*1e9
 let settle_us = settle*1e6
 let settle_supply_us = settle_supply*1e6
 let settle_enable_us = settle_enable*1e6
-let supply_na = -supplya*1e9
-let off_na = -offb*1e9
-let kick_mv = kick*1e3
+let supply_na = -supply_a*1e9
+let off_na = -off_a*1e9
+let kick_mv = kick_v*1e3
 echo unit_na = $&unit_na
 echo unit_n_na = $&unit_n_na
 echo unit_enable_na = $&unit_b_na

@@ -60,29 +60,29 @@ let difference_low = v(v2) - v(falling)
 let out_relative = v(out) - v(vdd)/2
 let below_relative = v(below) - v(vdd)/2
 let osc_relative = v(osc) - v(vdd)/2
-let t_cross = -1
-let t_out = -1
-let t_set = -1
-let t_cross_low = -1
-let t_below = -1
-let t_reset = -1
-let current = 1
-meas tran t_cross when difference=0 rise=1 td=7u
-meas tran t_out when out_relative=0 rise=1 td=7u
-meas tran t_set when osc_relative=0 rise=1 td=7u
-meas tran t_cross_low when difference_low=0 rise=1 td=7u
-meas tran t_below when below_relative=0 rise=1 td=7u
-meas tran t_reset when osc_relative=0 fall=1 td=7u
-meas tran current avg i(vcomparator) from=8u to=10u
-if t_cross < 0 or t_out < t_cross or t_set < t_cross or t_cross_low < t_set or t_below < t_cross_low or t_reset < t_cross_low or current > 0
+let t_cross_s = -1
+let t_out_s = -1
+let t_set_s = -1
+let t_cross_low_s = -1
+let t_below_s = -1
+let t_reset_s = -1
+let current_a = 1
+meas tran t_cross_s when difference=0 rise=1 td=7u
+meas tran t_out_s when out_relative=0 rise=1 td=7u
+meas tran t_set_s when osc_relative=0 rise=1 td=7u
+meas tran t_cross_low_s when difference_low=0 rise=1 td=7u
+meas tran t_below_s when below_relative=0 rise=1 td=7u
+meas tran t_reset_s when osc_relative=0 fall=1 td=7u
+meas tran current_a avg i(vcomparator) from=8u to=10u
+if t_cross_s < 0 or t_out_s < t_cross_s or t_set_s < t_cross_s or t_cross_low_s < t_set_s or t_below_s < t_cross_low_s or t_reset_s < t_cross_low_s or current_a > 0
   echo "measure failed"
   quit 1
 end
-let td_ns = (t_out - t_cross)*1e9
-let td_set_ns = (t_set - t_cross)*1e9
-let td_lower_ns = (t_below - t_cross_low)*1e9
-let td_reset_ns = (t_reset - t_cross_low)*1e9
-let current_na = -current*1e9
+let td_ns = (t_out_s - t_cross_s)*1e9
+let td_set_ns = (t_set_s - t_cross_s)*1e9
+let td_lower_ns = (t_below_s - t_cross_low_s)*1e9
+let td_reset_ns = (t_reset_s - t_cross_low_s)*1e9
+let current_na = -current_a*1e9
 print td_ns td_set_ns td_lower_ns td_reset_ns current_na
 .endc
 .end

@@ -53,46 +53,46 @@ xwire_osc osc 0 cparasitic c=12f
 save v(osc) v(vdd) v(cap) i(vupper) i(vlower) i(vlatch) i(vbias)
 tran 5n 120u 0 5n
 let osc_relative = v(osc) - v(vdd)/2
-let t_first = -1
-let t_rise2 = -1
-let t_fall2 = -1
-let t_rise3 = -1
-let t_rise5 = -1
-let upper = 1
-let lower = 1
-let latch = 1
-let bias = 1
-let idle = 1
-let idle_cap = -1
-meas tran t_first when osc_relative=0 rise=1
-meas tran t_rise2 when osc_relative=0 rise=2
-meas tran t_fall2 when osc_relative=0 fall=2
-meas tran t_rise3 when osc_relative=0 rise=3
-meas tran t_rise5 when osc_relative=0 rise=5
-if t_first < 0 or t_rise2 < t_first or t_fall2 < t_rise2 or t_rise3 < t_fall2 or t_rise5 < t_rise3
+let t_first_s = -1
+let t_rise2_s = -1
+let t_fall2_s = -1
+let t_rise3_s = -1
+let t_rise5_s = -1
+let upper_a = 1
+let lower_a = 1
+let latch_a = 1
+let bias_a = 1
+let idle_a = 1
+let idle_cap_v = -1
+meas tran t_first_s when osc_relative=0 rise=1
+meas tran t_rise2_s when osc_relative=0 rise=2
+meas tran t_fall2_s when osc_relative=0 fall=2
+meas tran t_rise3_s when osc_relative=0 rise=3
+meas tran t_rise5_s when osc_relative=0 rise=5
+if t_first_s < 0 or t_rise2_s < t_first_s or t_fall2_s < t_rise2_s or t_rise3_s < t_fall2_s or t_rise5_s < t_rise3_s
   echo "measure failed"
   quit 1
 end
-meas tran upper avg i(vupper) from=t_rise2 to=t_rise5
-meas tran lower avg i(vlower) from=t_rise2 to=t_rise5
-meas tran latch avg i(vlatch) from=t_rise2 to=t_rise5
-meas tran bias avg i(vbias) from=t_rise2 to=t_rise5
-meas tran idle avg i(vlatch) from=0.2u to=1u
-meas tran idle_cap max v(cap) from=0.2u to=1u
-if upper > 0 or lower > 0 or latch > 0 or bias > 0 or idle > 0 or idle_cap < -0.1
+meas tran upper_a avg i(vupper) from=t_rise2_s to=t_rise5_s
+meas tran lower_a avg i(vlower) from=t_rise2_s to=t_rise5_s
+meas tran latch_a avg i(vlatch) from=t_rise2_s to=t_rise5_s
+meas tran bias_a avg i(vbias) from=t_rise2_s to=t_rise5_s
+meas tran idle_a avg i(vlatch) from=0.2u to=1u
+meas tran idle_cap_v max v(cap) from=0.2u to=1u
+if upper_a > 0 or lower_a > 0 or latch_a > 0 or bias_a > 0 or idle_a > 0 or idle_cap_v < -0.1
   echo "measure failed"
   quit 1
 end
-let first_us = (t_first - 1u)*1e6
-let period_us = (t_rise5 - t_rise2)/3*1e6
-let high_us = (t_fall2 - t_rise2)*1e6
-let low_us = (t_rise3 - t_fall2)*1e6
-let upper_na = -upper*1e9
-let lower_na = -lower*1e9
-let latch_na = -latch*1e9
-let bias_na = -bias*1e9
-let idle_latch_na = -idle*1e9
-let idle_cap_mv = idle_cap*1e3
+let first_us = (t_first_s - 1u)*1e6
+let period_us = (t_rise5_s - t_rise2_s)/3*1e6
+let high_us = (t_fall2_s - t_rise2_s)*1e6
+let low_us = (t_rise3_s - t_fall2_s)*1e6
+let upper_na = -upper_a*1e9
+let lower_na = -lower_a*1e9
+let latch_na = -latch_a*1e9
+let bias_na = -bias_a*1e9
+let idle_latch_na = -idle_a*1e9
+let idle_cap_mv = idle_cap_v*1e3
 print first_us period_us high_us low_us upper_na lower_na latch_na bias_na idle_latch_na idle_cap_mv
 .endc
 .end

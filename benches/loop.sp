@@ -71,8 +71,8 @@ let dc_gain_db = loop_db[0]
 let ota = ac1.v(xdut.gate)/voltage_1
 let ota_gain_db = db(ota[0])
 meas ac unity_hz when loop_db=0 fall=1
-meas ac phase_at_unity find loop_phase at=unity_hz
-let phase_margin_deg = 180 + phase_at_unity
+meas ac phase_at_unity_deg find loop_phase at=unity_hz
+let phase_margin_deg = 180 + phase_at_unity_deg
 * no figures unless the loop sits at its operating point
 if op1.res_error_mv < 20
   print dc_gain_db ota_gain_db unity_hz phase_margin_deg

@@ -42,39 +42,39 @@ resume
 delete all
 stop when v(osc) > 0.6
 resume
-meas tran first when v(osc)=0.6 rise=1
-meas tran second when v(osc)=0.6 rise=2
-let target = second + 8.5 * (second - first)
+meas tran first_s when v(osc)=0.6 rise=1
+meas tran second_s when v(osc)=0.6 rise=2
+let target = second_s + 8.5 * (second_s - first_s)
 delete all
 stop when time > $&target
 resume
-meas tran rise6 when v(osc)=0.6 rise=6
-meas tran rise10 when v(osc)=0.6 rise=10
-meas tran v1 avg v(xcore.v1) from=$&rise6 to=$&rise10
-meas tran v2 avg v(xcore.v2) from=$&rise6 to=$&rise10
-meas tran vres avg v(xcore.res) from=$&rise6 to=$&rise10
-meas tran vich avg v(xcore.ich) from=$&rise6 to=$&rise10
-meas tran charge avg i(vreplica_charge) from=$&rise6 to=$&rise10
+meas tran rise6_s when v(osc)=0.6 rise=6
+meas tran rise10_s when v(osc)=0.6 rise=10
+meas tran v1_v avg v(xcore.v1) from=$&rise6_s to=$&rise10_s
+meas tran v2_v avg v(xcore.v2) from=$&rise6_s to=$&rise10_s
+meas tran res_v avg v(xcore.res) from=$&rise6_s to=$&rise10_s
+meas tran ich_v avg v(xcore.ich) from=$&rise6_s to=$&rise10_s
+meas tran charge_a avg i(vreplica_charge) from=$&rise6_s to=$&rise10_s
 
 * slope over the middle half of the rising ramp
-let low = v2 + 0.25*(v1 - v2)
-let high = v1 - 0.25*(v1 - v2)
-meas tran ramp_low when v(xcore.cap)=$&low rise=8
-meas tran ramp_high when v(xcore.cap)=$&high rise=8
-let slope = (high - low)/(ramp_high - ramp_low)
-let ceff_pf = charge/slope*1e12
+let low = v2_v + 0.25*(v1_v - v2_v)
+let high = v1_v - 0.25*(v1_v - v2_v)
+meas tran ramp_low_s when v(xcore.cap)=$&low rise=8
+meas tran ramp_high_s when v(xcore.cap)=$&high rise=8
+let slope = (high - low)/(ramp_high_s - ramp_low_s)
+let ceff_pf = charge_a/slope*1e12
 
 * each comparator delay, from its threshold crossing to the osc edge
-meas tran upper_cross when v(xcore.cap)=$&v1 rise=8
-meas tran upper_edge when v(osc)=0.6 rise=8
-meas tran lower_cross when v(xcore.cap)=$&v2 fall=8
-meas tran lower_edge when v(osc)=0.6 fall=8
-let period_us = (rise10 - rise6)/4*1e6
-let upper_ns = (upper_edge - upper_cross)*1e9
-let lower_ns = (lower_edge - lower_cross)*1e9
-let swing_mv = (v1 - v2)*1e3
-let charge_na = charge*1e9
-let ramp_us = 2*(v1 - v2)/slope*1e6
-print period_us ramp_us upper_ns lower_ns ceff_pf charge_na swing_mv v1 v2 vres vich
+meas tran upper_cross_s when v(xcore.cap)=$&v1_v rise=8
+meas tran upper_edge_s when v(osc)=0.6 rise=8
+meas tran lower_cross_s when v(xcore.cap)=$&v2_v fall=8
+meas tran lower_edge_s when v(osc)=0.6 fall=8
+let period_us = (rise10_s - rise6_s)/4*1e6
+let upper_ns = (upper_edge_s - upper_cross_s)*1e9
+let lower_ns = (lower_edge_s - lower_cross_s)*1e9
+let swing_mv = (v1_v - v2_v)*1e3
+let charge_na = charge_a*1e9
+let ramp_us = 2*(v1_v - v2_v)/slope*1e6
+print period_us ramp_us upper_ns lower_ns ceff_pf charge_na swing_mv v1_v v2_v res_v ich_v
 .endc
 .end

@@ -20,15 +20,15 @@ resume
 delete all
 stop when v(osc) > 0.6
 resume
-meas tran first when v(osc)=0.6 rise=1
-meas tran second when v(osc)=0.6 rise=2
-let target = second + 8.5 * (second - first)
+meas tran first_s when v(osc)=0.6 rise=1
+meas tran second_s when v(osc)=0.6 rise=2
+let target = second_s + 8.5 * (second_s - first_s)
 delete all
 stop when time > $&target
 resume
-meas tran rise6 when v(osc)=0.6 rise=6
-meas tran rise10 when v(osc)=0.6 rise=10
-let period_us = (rise10 - rise6) / 4 * 1e6
+meas tran rise6_s when v(osc)=0.6 rise=6
+meas tran rise10_s when v(osc)=0.6 rise=10
+let period_us = (rise10_s - rise6_s) / 4 * 1e6
 print period_us
 .endc
 .end

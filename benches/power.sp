@@ -20,17 +20,17 @@ resume
 delete all
 stop when v(osc) > 0.6
 resume
-meas tran first when v(osc)=0.6 rise=1
-meas tran second when v(osc)=0.6 rise=2
-let target = second + 8.5 * (second - first)
+meas tran first_s when v(osc)=0.6 rise=1
+meas tran second_s when v(osc)=0.6 rise=2
+let target = second_s + 8.5 * (second_s - first_s)
 delete all
 stop when time > $&target
 resume
-meas tran rise6 when v(osc)=0.6 rise=6
-meas tran rise10 when v(osc)=0.6 rise=10
-meas tran charge integ i(vsupply) from=$&rise6 to=$&rise10
-meas tran supply avg v(vdd) from=$&rise6 to=$&rise10
-let analog_uw = -charge / (rise10 - rise6) * supply * 1e6
+meas tran rise6_s when v(osc)=0.6 rise=6
+meas tran rise10_s when v(osc)=0.6 rise=10
+meas tran charge_coulomb integ i(vsupply) from=$&rise6_s to=$&rise10_s
+meas tran supply_v avg v(vdd) from=$&rise6_s to=$&rise10_s
+let analog_uw = -charge_coulomb / (rise10_s - rise6_s) * supply_v * 1e6
 print analog_uw
 .endc
 .end

@@ -14,9 +14,9 @@ save v(osc)
 * halt at the enable edge, then run on for 60 us and six periods of the first run
 stop when time > 350u
 run
-meas tran early when v(osc)=0.6 rise=2 td=150u
-meas tran late when v(osc)=0.6 rise=4 td=150u
-let target = 410u + 3 * (late - early)
+meas tran early_s when v(osc)=0.6 rise=2 td=150u
+meas tran late_s when v(osc)=0.6 rise=4 td=150u
+let target = 410u + 3 * (late_s - early_s)
 delete all
 stop when time > $&target
 resume

@@ -55,20 +55,20 @@ save i(vmeter) i(vcharge) i(vdischarge) i(vmeter_supply) idis
 tran 20n 200u 0 100n
 
 * enable at 5 us, settled by 90 us
-meas tran i_r avg i(vmeter) from=90u to=100u
-meas tran i_charge avg i(vcharge) from=90u to=100u
-meas tran i_discharge avg i(vdischarge) from=90u to=100u
-meas tran i_supply avg i(vmeter_supply) from=90u to=100u
-meas tran i_off avg i(vmeter_supply) from=3u to=5u
-let i_r_na = i_r*1e9
-let ich_na = i_charge*1e9
-let idis_na = -i_discharge*1e9
-let supply_na = i_supply*1e9
-let off_na = i_off*1e9
+meas tran i_r_a avg i(vmeter) from=90u to=100u
+meas tran i_charge_a avg i(vcharge) from=90u to=100u
+meas tran i_discharge_a avg i(vdischarge) from=90u to=100u
+meas tran i_supply_a avg i(vmeter_supply) from=90u to=100u
+meas tran i_off_a avg i(vmeter_supply) from=3u to=5u
+let i_r_na = i_r_a*1e9
+let ich_na = i_charge_a*1e9
+let idis_na = -i_discharge_a*1e9
+let supply_na = i_supply_a*1e9
+let off_na = i_off_a*1e9
 print i_r_na ich_na idis_na supply_na off_na
 
 * start-up, last time outside 1 % of the settled current
-let error = abs(i(vmeter)/i_r - 1)
+let error = abs(i(vmeter)/i_r_a - 1)
 let last = 0
 let k = 0
 let n = length(time)
@@ -84,11 +84,11 @@ let startup_us = (last - 5u)*1e6
 print startup_us
 
 * discharge copy against its drain voltage, on the ramp from 100 to 200 us
-meas tran idis_100mv find i(vdischarge) when v(idis)=0.10 rise=1
-meas tran idis_120mv find i(vdischarge) when v(idis)=0.12 rise=1
-meas tran idis_400mv find i(vdischarge) at=199.9u
-let idis_ratio_100mv = idis_100mv/idis_400mv
-let idis_ratio_120mv = idis_120mv/idis_400mv
+meas tran idis_100mv_a find i(vdischarge) when v(idis)=0.10 rise=1
+meas tran idis_120mv_a find i(vdischarge) when v(idis)=0.12 rise=1
+meas tran idis_400mv_a find i(vdischarge) at=199.9u
+let idis_ratio_100mv = idis_100mv_a/idis_400mv_a
+let idis_ratio_120mv = idis_120mv_a/idis_400mv_a
 print idis_ratio_100mv idis_ratio_120mv
 
 * supply sensitivity at 27 C, en follows the supply
@@ -96,24 +96,24 @@ option temp=27
 alter vsupply dc=1.08
 alter @ven[pulse] = [ 0 1.08 5u 1n 1n 1 2 ]
 tran 20n 100u 0 100n
-meas tran low_r avg i(vmeter) from=90u to=100u
-meas tran low_charge avg i(vcharge) from=90u to=100u
-meas tran low_discharge avg i(vdischarge) from=90u to=100u
+meas tran low_r_a avg i(vmeter) from=90u to=100u
+meas tran low_charge_a avg i(vcharge) from=90u to=100u
+meas tran low_discharge_a avg i(vdischarge) from=90u to=100u
 alter vsupply dc=1.2
 alter @ven[pulse] = [ 0 1.2 5u 1n 1n 1 2 ]
 tran 20n 100u 0 100n
-meas tran mid_r avg i(vmeter) from=90u to=100u
-meas tran mid_charge avg i(vcharge) from=90u to=100u
-meas tran mid_discharge avg i(vdischarge) from=90u to=100u
+meas tran mid_r_a avg i(vmeter) from=90u to=100u
+meas tran mid_charge_a avg i(vcharge) from=90u to=100u
+meas tran mid_discharge_a avg i(vdischarge) from=90u to=100u
 alter vsupply dc=1.32
 alter @ven[pulse] = [ 0 1.32 5u 1n 1n 1 2 ]
 tran 20n 100u 0 100n
-meas tran high_r avg i(vmeter) from=90u to=100u
-meas tran high_charge avg i(vcharge) from=90u to=100u
-meas tran high_discharge avg i(vdischarge) from=90u to=100u
-let i_r_supply_ppm = (tran4.high_r - tran2.low_r)/tran3.mid_r*1e6
-let ich_supply_ppm = (tran4.high_charge - tran2.low_charge)/tran3.mid_charge*1e6
-let idis_supply_ppm = (tran4.high_discharge - tran2.low_discharge)/tran3.mid_discharge*1e6
+meas tran high_r_a avg i(vmeter) from=90u to=100u
+meas tran high_charge_a avg i(vcharge) from=90u to=100u
+meas tran high_discharge_a avg i(vdischarge) from=90u to=100u
+let i_r_supply_ppm = (tran4.high_r_a - tran2.low_r_a)/tran3.mid_r_a*1e6
+let ich_supply_ppm = (tran4.high_charge_a - tran2.low_charge_a)/tran3.mid_charge_a*1e6
+let idis_supply_ppm = (tran4.high_discharge_a - tran2.low_discharge_a)/tran3.mid_discharge_a*1e6
 print i_r_supply_ppm ich_supply_ppm idis_supply_ppm
 .endc
 .end

@@ -68,54 +68,54 @@ while k < 9
 
   tran 20n 50u
   let swing = v(v1) - v(v2)
-  meas tran v1fin avg v(v1) from=40u to=50u
-  meas tran v2fin avg v(v2) from=40u to=50u
-  meas tran supplyfin avg i(vgen) from=40u to=50u
-  let low = 0.99*(v1fin - v2fin)
-  let high = 1.01*(v1fin - v2fin)
-  let tlow = -1
-  let thigh = 0
-  meas tran tlow when swing=low cross=last
-  meas tran thigh when swing=high cross=last
-  if thigh < tlow
-    let thigh = tlow
+  meas tran v1_final_v avg v(v1) from=40u to=50u
+  meas tran v2_final_v avg v(v2) from=40u to=50u
+  meas tran supply_final_a avg i(vgen) from=40u to=50u
+  let low = 0.99*(v1_final_v - v2_final_v)
+  let high = 1.01*(v1_final_v - v2_final_v)
+  let settle_low_s = -1
+  let settle_high_s = 0
+  meas tran settle_low_s when swing=low cross=last
+  meas tran settle_high_s when swing=high cross=last
+  if settle_high_s < settle_low_s
+    let settle_high_s = settle_low_s
   end
-  set v1s = $&v1fin
-  set v2s = $&v2fin
-  set supplys = $&supplyfin
-  set settles = $&thigh
-  set lows = $&tlow
+  set v1s = $&v1_final_v
+  set v2s = $&v2_final_v
+  set supplys = $&supply_final_a
+  set settles = $&settle_high_s
+  set lows = $&settle_low_s
 
   dc vgate 0 1.2 0.002
   let id = -i(vdrain)
   let gm = deriv(id)
-  let gmx = -1
-  let vga = -1
-  let vgb = -1
-  meas dc gmx max gm
-  meas dc vga find v(gate) when gm=gmx*0.999 rise=1
-  meas dc vgb find v(gate) when gm=gmx*0.999 fall=1
-  let vgm = (vga + vgb)/2
-  meas dc idm find id at=$&vgm
-  let vtnow = vgm - idm/gmx - 0.025
+  let gm_max_siemens = -1
+  let gate_low_v = -1
+  let gate_high_v = -1
+  meas dc gm_max_siemens max gm
+  meas dc gate_low_v find v(gate) when gm=gm_max_siemens*0.999 rise=1
+  meas dc gate_high_v find v(gate) when gm=gm_max_siemens*0.999 fall=1
+  let vgm = (gate_low_v + gate_high_v)/2
+  meas dc drain_at_gm_a find id at=$&vgm
+  let vtnow = vgm - drain_at_gm_a/gm_max_siemens - 0.025
   set vtns = $&vtnow
-  set vgas = $&vga
-  set vgbs = $&vgb
+  set vgas = $&gate_low_v
+  set vgbs = $&gate_high_v
 
   let id = -i(vdrain3)
   let gm = deriv(id)
-  let gmx = -1
-  let vga = -1
-  let vgb = -1
-  meas dc gmx max gm
-  meas dc vga find v(gate) when gm=gmx*0.999 rise=1
-  meas dc vgb find v(gate) when gm=gmx*0.999 fall=1
-  let vgm = (vga + vgb)/2
-  meas dc idm find id at=$&vgm
-  let vtnow = vgm - idm/gmx - 0.025
+  let gm_max_siemens = -1
+  let gate_low_v = -1
+  let gate_high_v = -1
+  meas dc gm_max_siemens max gm
+  meas dc gate_low_v find v(gate) when gm=gm_max_siemens*0.999 rise=1
+  meas dc gate_high_v find v(gate) when gm=gm_max_siemens*0.999 fall=1
+  let vgm = (gate_low_v + gate_high_v)/2
+  meas dc drain_at_gm_a find id at=$&vgm
+  let vtnow = vgm - drain_at_gm_a/gm_max_siemens - 0.025
   set vtn3s = $&vtnow
-  set vga3s = $&vga
-  set vgb3s = $&vgb
+  set vga3s = $&gate_low_v
+  set vgb3s = $&gate_high_v
 
   setplot const
   if $lows < 0 or $vgas < 0 or $vgbs < 0 or $vga3s < 0 or $vgb3s < 0
@@ -133,7 +133,7 @@ end
 * two-point line through 10 and 60 C, largest deviation of v1 - v2 from it in C
 let swingt = v1t - v2t
 let slope = (swingt[7] - swingt[2])/50
-let swing_tc_pct = 100*slope/((swingt[7] + swingt[2])/2)
+let swing_tc_pct_per_k = 100*slope/((swingt[7] + swingt[2])/2)
 let worst = 0
 let k = 1
 while k < 9
@@ -149,50 +149,50 @@ if failed > 0
   let worst = 1000
 end
 
-let v1 = v1t[0]
-let v2 = v2t[0]
-let vtn = vtnt[0]
-let v1_ratio = v1/vtn
-let vtn3 = vtn3t[0]
-let v2_ratio = v2/vtn3
-let swing_mv = 1000*(v1 - v2)
+let v1_v = v1t[0]
+let v2_v = v2t[0]
+let vtn_v = vtnt[0]
+let v1_ratio = v1_v/vtn_v
+let vtn3_v = vtn3t[0]
+let v2_ratio = v2_v/vtn3_v
+let swing_mv = 1000*(v1_v - v2_v)
 let supply_na = 1e9*supplyt[0]
 let settle_us = 1e6*settlet[0]
-let v1_0c = v1t[1]
-let v2_0c = v2t[1]
-let vtn_0c = vtnt[1]
-let v1_ratio_0c = v1_0c/vtn_0c
-let vtn3_0c = vtn3t[1]
-let v2_ratio_0c = v2_0c/vtn3_0c
-let v1_70c = v1t[8]
-let v2_70c = v2t[8]
-let vtn_70c = vtnt[8]
-let v1_ratio_70c = v1_70c/vtn_70c
-let vtn3_70c = vtn3t[8]
-let v2_ratio_70c = v2_70c/vtn3_70c
+let v1_0c_v = v1t[1]
+let v2_0c_v = v2t[1]
+let vtn_0c_v = vtnt[1]
+let v1_ratio_0c = v1_0c_v/vtn_0c_v
+let vtn3_0c_v = vtn3t[1]
+let v2_ratio_0c = v2_0c_v/vtn3_0c_v
+let v1_70c_v = v1t[8]
+let v2_70c_v = v2t[8]
+let vtn_70c_v = vtnt[8]
+let v1_ratio_70c = v1_70c_v/vtn_70c_v
+let vtn3_70c_v = vtn3t[8]
+let v2_ratio_70c = v2_70c_v/vtn3_70c_v
 let swing_trim_c = worst
-echo v1 = $&v1
-echo v2 = $&v2
-echo vtn = $&vtn
-echo vtn3 = $&vtn3
+echo v1_v = $&v1_v
+echo v2_v = $&v2_v
+echo vtn_v = $&vtn_v
+echo vtn3_v = $&vtn3_v
 echo v1_ratio = $&v1_ratio
 echo v2_ratio = $&v2_ratio
 echo swing_mv = $&swing_mv
 echo supply_na = $&supply_na
 echo settle_us = $&settle_us
-echo v1_0c = $&v1_0c
-echo v2_0c = $&v2_0c
-echo vtn_0c = $&vtn_0c
-echo vtn3_0c = $&vtn3_0c
+echo v1_0c_v = $&v1_0c_v
+echo v2_0c_v = $&v2_0c_v
+echo vtn_0c_v = $&vtn_0c_v
+echo vtn3_0c_v = $&vtn3_0c_v
 echo v1_ratio_0c = $&v1_ratio_0c
 echo v2_ratio_0c = $&v2_ratio_0c
-echo v1_70c = $&v1_70c
-echo v2_70c = $&v2_70c
-echo vtn_70c = $&vtn_70c
-echo vtn3_70c = $&vtn3_70c
+echo v1_70c_v = $&v1_70c_v
+echo v2_70c_v = $&v2_70c_v
+echo vtn_70c_v = $&vtn_70c_v
+echo vtn3_70c_v = $&vtn3_70c_v
 echo v1_ratio_70c = $&v1_ratio_70c
 echo v2_ratio_70c = $&v2_ratio_70c
-echo swing_tc_pct = $&swing_tc_pct
+echo swing_tc_pct_per_k = $&swing_tc_pct_per_k
 echo swing_trim_c = $&swing_trim_c
 .endc
 

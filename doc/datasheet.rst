@@ -184,8 +184,15 @@ Results
 
 The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 8a8945b,
 which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
-(capacitance only). The model rows come from the real-number model fitted at each corner by the model bench and
-run with pomtic_ctrl in Icarus.
+(capacitance only), and the standard cells of the benches are simulated from the kit's extracted layout. The loop
+bench opens the loop inside the schematic converter and takes the wire loads of its amplifier and resistor nets
+from the extracted core. The model rows come from the real-number model fitted at each corner by the model bench
+and run with pomtic_ctrl in Icarus.
+
+The sweep bench runs the core at 0, 10, 30, 35, 40, 45, 60 and 70 C at the corner's process and supply, and its
+30 to 45 C row takes the four points in that range. The supply bench runs the core at 27 C at 1.08, 1.2 and
+1.32 V and turns the change of the period into a reading shift through the period's slope between the trim points
+at 1.2 V. A valid edge of osc is the first that begins a period within 0.2 % of the settled period.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +319,12 @@ run with pomtic_ctrl in Icarus.
      -
      - flow bench, OpenROAD
 
-A blank cell is a corner that the row does not take. A 200-sample run of ``make mc`` on the extracted core of
+A blank cell is a corner that the row does not take. A count is a whole number, so the count error reads
+anywhere between 0 and 1 count on a correct design. A 200-sample run of ``make mc`` on the extracted core of
 commit 1852639, whose circuits and layout are those of 8a8945b, reads a spread of 1.48 %. The settled period of the
-extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a
+extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. The
+core's own configuration, signoff/pomtic_core.toml, holds that period between 4.9 and 29.7 us in its row
+period_fast_window. After a
 supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
 
 Model
@@ -449,4 +459,6 @@ Layout
 
 The drawn core occupies 54,788 um2 (signoff's pomtic_core.area_um2). The area is reported and not bound. The
 core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS in
-``signoff run signoff/pomtic_core.toml``.
+``signoff run signoff/pomtic_core.toml``. layout/rules.py measures two of the kit's rules on the drawn core, the
+distance from N+ diffusion outside an n-well to the nearest substrate tie (LU.b, at most 20 um) and the space
+beside wide metal. It exits 1 on a violation and 2 when the layout cannot be read.

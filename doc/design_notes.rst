@@ -229,6 +229,10 @@ With a 100 ns step limit, the extracted and the schematic core at ff read two pe
 error at 30 C. A 50 ns limit gives the same period as a 20 ns one within 0.001 us, and every core transient
 now runs with it.
 
+The sweep, supply and vref benches run each core transient as an ngspice process of its own, one at a time.
+Each run halts at the second rising edge of osc and runs on for eight and a half of that first period, and the
+settled period is the mean of its last four periods.
+
 Two of 200 mismatch samples, the sweep at ss and 1.32 V and the sweep with worst passives stopped with
 'timestep too small' at the vref node just after en rose. Each such run passed with any small change to the
 tolerances, so the failure is one of convergence and not of the circuit. The current tolerance abstol is now

@@ -18,7 +18,7 @@ def test_sweep_curves_known_answer():
     assert errors == [-0.024, 0.063]
 
 
-@pytest.mark.parametrize("run", ["garbled", "absent"])
+@pytest.mark.parametrize("run", ["garbled", "unitless", "absent"])
 def test_sweep_curves_refuse_missing_or_garbled(run):
     with pytest.raises((SystemExit, OSError)):
         plot.sweep_curves(CASES / run, "tt")

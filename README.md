@@ -22,6 +22,58 @@ to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
                  C 3.8 pF to vss -- cap, driven by the latch switches
 ```
 
+## Results
+
+The rows below bind the design, each with its worst corner above half of its limit. doc/datasheet.rst gives every
+row of the specification in its Results section, with the model's parameters, the reading noise and the curves.
+The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 8a8945b, on
+the extracted core, at tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C,
+best).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| power_low, analog power while converting (stretch) | at most 3 uW | 2.82 uW | | |
+| fast_conversion, conversion time from the core off, fast setting | at most 2 ms | 1.376 ms | 1.835 ms | 1.005 ms |
+| loop_stability, phase margin of the converter loop | at least 60 degrees | 77.2 | 85.2 | 68.0 |
+| spread, sigma over mean of the period at 27 C, 30 samples | at most 2 % | 1.27 % | | |
+| bias_startup, self-biased blocks within 1 % after the supply ramp | at most 20 us | 8.5 us | 12.6 us | 9.6 us |
+| startup_enable, first valid edge after en | at most 50 us | 21.8 us | 31.2 us | 25.6 us |
+| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us |
+| conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 |
+
+A blank cell is a corner that the row does not take. doc/design_review.rst keeps the crossing runs and the
+project's design targets, where the supply shift misses the target of 0.15 C at ss.
+
+## Use
+
+`make check` comes first. It looks for each command that .ci/run uses, the IHP SG13G2 kit under PDK_ROOT and the
+klayout module in $PYTHON_EXE, and names whatever is missing. The project needs ngspice with XSPICE and d_cosim,
+Icarus Verilog, KLayout with IHP's PCells, OpenROAD-flow-scripts with Yosys and OpenROAD under FLOW_HOME, Python 3
+with pytest, NumPy and the klayout module (and matplotlib for the curves) and the signoff command, which judges
+every row of the specification.
+
+CORNER is tt, ss or ff, the corners locked in signoff/pomtic.limits.toml, or one of the crossing corners of
+benches/crossings.toml (sf, fs, tt_worst_passives, tt_best_passives, ss_best_passives and ff_worst_passives).
+TEMP is a temperature from 0 to 70 C. Make stops on any other value before it touches a folder, and each run
+writes to a folder of its own under build/, so a run at another corner keeps the last one.
+
+TIMES_TABLE
+
+The times were taken on this machine with at most 2 cores, one ngspice process for each bench. `make crossings`
+runs the crossing table of the design review (JOBS=2 by default) and `make picture` redraws
+doc/pomtic_core_layout.png. `make logic` runs the logic bench, the reset test and the OpenROAD flow of
+pomtic_ctrl. `make test` runs the measurement tests, then `signoff run` on each configuration in signoff/ and
+prints signoff/pending. It took 15.0 minutes on 8 cores in the clean-clone run of .ci/run on commit 8a8945b,
+whose longest parts were the benches of the rows (10.7 minutes) and the fault check (4.1 minutes). The last line
+of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
+signoff/pending the verdict is SIGNOFF OPEN.
+
+`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, `vref` the
+reading's sensitivity to the reference and `supply` the reading shift over the supply range. Give each such run
+a folder of its own with `--out`, because signoff sim empties its folder before it reads its arguments.
+`python3 doc/plot.py --run build/signoff/pomtic --mismatch build/mc/tt` redraws the datasheet's curves from a
+whole run and a run of `make mc`.
+
 ## How it works
 
 The period is
@@ -135,68 +187,3 @@ the project checks in a script of its own.
 | count | output | 17 | reference cycles over the last conversion, held until the next completes |
 | valid | output | 1 | high for one clk_ref cycle when count is updated |
 | overflow | output | 1 | the last conversion timed out |
-
-## Results
-
-Every figure below comes from `signoff run signoff/pomtic.toml` (the run that `make test` makes) at the corners
-tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). Every bench
-that includes the core simulates the netlist extracted from its layout, and the standard cells of the benches
-are simulated from the kit's extracted layout. The loop bench opens the loop inside the schematic converter and
-takes the converter's wire loads from the extracted core. The model rows come from the real-number model that
-the model bench fits at each corner. Errors are taken after the two-point trim, and the spread is taken before
-it. doc/datasheet.rst gives the same figures with the model's parameters, the reading noise and the curves.
-
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.055 C | 0.106 C | 0.156 C | met on the extracted core |
-| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.023 C | 0.034 C | 0.156 C | met on the extracted core |
-| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.103 C | 0.340 C | 0.106 C | met on the extracted core |
-| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.27 % | | | met on the extracted core |
-| power, analog power while converting | at most 7 uW | 2.82 uW | | | met on the extracted core |
-| power_low, the same (stretch) | at most 3 uW | 2.82 uW | | | met on the extracted core |
-| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us | met on the extracted core |
-| startup_enable, first valid edge after en | at most 50 us | 21.8 us | 31.2 us | 25.6 us | met on the extracted core |
-| bias_startup, self-biased blocks within 1 % | at most 20 us | 8.5 us | 12.6 us | 9.6 us | met on the extracted core |
-| loop_stability, phase margin of the loop | at least 60 degrees | 77.2 | 85.2 | 68.0 | met, with extracted wire loads |
-| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 | met on the extracted core |
-| fast_resolution, temperature step of one count, fast setting | at most 1 C | 0.259 C | 0.219 C | 0.320 C | met on the model |
-| fast_conversion, conversion time from the core off | at most 2 ms | 1.376 ms | 1.835 ms | 1.005 ms | met on the model |
-| fine_resolution, the same in the fine setting | at most 0.05 C | 0.0081 C | 0.0069 C | 0.0100 C | met on the model |
-| fine_conversion, the same in the fine setting | at most 200 ms | 41.3 ms | 55.8 ms | 29.6 ms | met on the model |
-| model_agreement, model period against the extracted core at 0 and 70 C | at most 1.5 % | 0.12 % | 0.23 % | 0.54 % | met |
-| logic_bench, failures of the self-checking bench | 0 | 0 | | | met on the RTL with the model |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met on the RTL |
-| flow_setup and flow_hold, routed pomtic_ctrl with a 5 % derate | at least 0 ns | 797.6 ns, 0.106 ns | | | met at the flow's slow and fast corners |
-| flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
-
-A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
-between 0 and 1 count on a correct design. The row of the core's own configuration, period_fast_window, holds the
-settled period of the extracted core between 4.9 and 29.7 us and reads 11.0 to 27.3 us over the corners. The
-figures come from a clean-clone run of .ci/run with an empty HOME on commit 8a8945b, which ended SIGNOFF PASS on
-both configurations and took 15.0 minutes on 8 cores against the project's aim of 30 minutes. Its longest parts
-were the benches of the rows (10.7 minutes) and the fault check (4.1 minutes). A 200-sample run of `make mc` on
-commit 1852639, whose circuits and layout are the same (`signoff sim signoff/pomtic.toml period --corner tt
---samples 200`), reads a spread of 1.48 %. doc/design_review.rst keeps it with the crossing runs and the project's
-design targets, where the supply shift misses the target of 0.15 C at ss.
-
-## Use
-
-    make sim CORNER=tt TEMP=27    # whole sensor with pomtic_ctrl in ngspice: prints the period and the count
-    make test                     # measurement tests, then signoff run on each configuration in signoff/, then signoff/pending
-
-`make sweep CORNER=ff` reports the error after the two-point fit at 10 and 60 C over 0 to 70 C, and `make mc`
-runs the period under fixed-seed mismatch at 27 C with 200 samples. `make layout` draws the core and runs DRC,
-LVS and layout/rules.py, `make pex` extracts the core and runs the whole sensor with pomtic_ctrl on it,
-`make crossings` runs the crossing table of the design review, and `make picture` redraws
-doc/pomtic_core_layout.png. `make model CORNER=ss` fits the model at one corner and prints its parameters
-beside its figures, and `make logic` runs the logic bench, the reset test and the OpenROAD flow of pomtic_ctrl.
-`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, `vref`
-the reading's sensitivity to the reference, `supply` the reading shift over the supply range, and
-`python3 doc/plot.py --run build/signoff/pomtic --mismatch FOLDER` redraws its curves from a whole run and the
-folder of a 200-sample run.
-
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells, OpenROAD-flow-scripts
-with Yosys and OpenROAD under FLOW_HOME, Python 3 with pytest, NumPy and the klayout module (and matplotlib for the
-curves), the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification.
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
-signoff/pending the verdict is SIGNOFF OPEN.
