@@ -1,5 +1,4 @@
 CORNER ?= tt
-TEMP ?= 27
 CONFIG := signoff/pomtic.toml
 CROSSING_CONFIG := benches/crossings.toml
 CORE_CONFIG := signoff/pomtic_core.toml
@@ -15,6 +14,12 @@ CORNER_NAMES = awk '/^\[\[corner\]\]/ {block = 1; next} block && /^name *=/ {gsu
 CORNERS := $(shell $(CORNER_NAMES) signoff/pomtic.limits.toml)
 CROSSING_CORNERS := $(shell $(CORNER_NAMES) $(CROSSING_CONFIG))
 
+# the corner's own temperature unless TEMP is given
+CORNER_TEMP := $(shell awk -v corner='$(CORNER)' '/^\[/ {block = /^\[\[corner\]\]/; found = 0; next} \
+	block && /^name *=/ {gsub(/[" ]/, ""); found = ($$0 == "name=" corner)} \
+	block && found && /^temp *=/ {sub(/^temp *= */, ""); print; exit}' signoff/pomtic.limits.toml $(CROSSING_CONFIG))
+TEMP ?= $(CORNER_TEMP)
+
 ifneq ($(filter sim sweep model pex,$(MAKECMDGOALS)),)
 ifeq ($(CORNERS),)
 $(error no corner found in signoff/pomtic.limits.toml)
@@ -22,6 +27,12 @@ endif
 ifneq ($(filter-out $(CORNERS) $(CROSSING_CORNERS),$(CORNER))$(words $(CORNER)),1)
 $(error CORNER=$(CORNER) is not a corner. Give CORNER one of $(CORNERS) (locked in signoff/pomtic.limits.toml) or one of \
   the crossings $(CROSSING_CORNERS) (benches/crossings.toml))
+endif
+endif
+ifneq ($(filter sweep model,$(MAKECMDGOALS)),)
+ifeq ($(origin TEMP)$(filter sim pex,$(MAKECMDGOALS)),command line)
+$(error TEMP=$(TEMP) is given, but make sweep and make model take no TEMP, since the sweep runs 0 to 70 C and the \
+  model 0, 27 and 70 C at the corner. Give TEMP to make sim or make pex)
 endif
 endif
 ifneq ($(filter sim pex,$(MAKECMDGOALS)),)

@@ -32,9 +32,9 @@ resume
 delete all
 stop when v(osc) > 0.6
 resume
-meas tran first when v(osc)=0.6 rise=1
-meas tran second when v(osc)=0.6 rise=2
-let target = second + 8.5 * (second - first)
+meas tran first_s when v(osc)=0.6 rise=1
+meas tran second_s when v(osc)=0.6 rise=2
+let target = second_s + 8.5 * (second_s - first_s)
 delete all
 stop when time > $&target
 resume

@@ -46,15 +46,15 @@ vtap tap 0 0.6
 save v(v1) v(v2) i(vgen)
 * a transient, because an operating point can settle the beta multiplier at zero current
 tran 20n 50u
-let upper = -1
-let lower = -1
-let supply = 0
-meas tran upper avg v(v1) from=40u to=50u
-meas tran lower avg v(v2) from=40u to=50u
-meas tran supply avg i(vgen) from=40u to=50u
-let supply_na = -supply*1e9
-echo v1 = $&upper
-echo v2 = $&lower
+let upper_v = -1
+let lower_v = -1
+let supply_a = 0
+meas tran upper_v avg v(v1) from=40u to=50u
+meas tran lower_v avg v(v2) from=40u to=50u
+meas tran supply_a avg i(vgen) from=40u to=50u
+let supply_na = -supply_a*1e9
+echo v1_v = $&upper_v
+echo v2_v = $&lower_v
 echo supply_na = $&supply_na
 .endc
 .end
@@ -94,22 +94,22 @@ xwire_res res 0 cparasitic c=20f
 .control
 save i(vcharge) i(vdischarge)
 tran 20n 80u
-let charge_low = 0
-let charge_high = 0
-let discharge_low = 0
-let discharge_high = 0
-meas tran charge_low avg i(vcharge) from=40u to=50u
-meas tran charge_high avg i(vcharge) from=70u to=80u
-meas tran discharge_low avg i(vdischarge) from=40u to=50u
-meas tran discharge_high avg i(vdischarge) from=70u to=80u
-let ich_v2 = charge_low
-let ich_v1 = charge_high
-let idis_v2 = -discharge_low
-let idis_v1 = -discharge_high
-echo ich_v1 = $&ich_v1
-echo ich_v2 = $&ich_v2
-echo idis_v1 = $&idis_v1
-echo idis_v2 = $&idis_v2
+let charge_low_a = 0
+let charge_high_a = 0
+let discharge_low_a = 0
+let discharge_high_a = 0
+meas tran charge_low_a avg i(vcharge) from=40u to=50u
+meas tran charge_high_a avg i(vcharge) from=70u to=80u
+meas tran discharge_low_a avg i(vdischarge) from=40u to=50u
+meas tran discharge_high_a avg i(vdischarge) from=70u to=80u
+let ich_at_v2_a = charge_low_a
+let ich_at_v1_a = charge_high_a
+let idis_at_v2_a = -discharge_low_a
+let idis_at_v1_a = -discharge_high_a
+echo ich_at_v1_a = $&ich_at_v1_a
+echo ich_at_v2_a = $&ich_at_v2_a
+echo idis_at_v1_a = $&idis_at_v1_a
+echo idis_at_v2_a = $&idis_at_v2_a
 .endc
 .end
 """
@@ -139,9 +139,9 @@ resume
 delete all
 stop when v(osc) > 0.6
 resume
-meas tran first when v(osc)=0.6 rise=1
-meas tran second when v(osc)=0.6 rise=2
-let target = second + {periods} * (second - first)
+meas tran first_s when v(osc)=0.6 rise=1
+meas tran second_s when v(osc)=0.6 rise=2
+let target = second_s + {periods} * (second_s - first_s)
 delete all
 stop when time > $&target
 resume
@@ -208,22 +208,22 @@ tran 2n {stop}u 0 5n
 let difference = v(inp) - v(inn)
 let difference_low = v(v2) - v(falling)
 let osc_relative = v(osc) - {half}
-let t_cross = -1
-let t_set = -1
-let t_cross_low = -1
-let t_reset = -1
-meas tran t_cross when difference=0 rise=1 td=7u
-meas tran t_set when osc_relative=0 rise=1 td=7u
-meas tran t_cross_low when difference_low=0 rise=1 td=7u
-meas tran t_reset when osc_relative=0 fall=1 td=7u
-if t_cross < 0 or t_set < t_cross or t_cross_low < t_set or t_reset < t_cross_low
+let t_cross_s = -1
+let t_set_s = -1
+let t_cross_low_s = -1
+let t_reset_s = -1
+meas tran t_cross_s when difference=0 rise=1 td=7u
+meas tran t_set_s when osc_relative=0 rise=1 td=7u
+meas tran t_cross_low_s when difference_low=0 rise=1 td=7u
+meas tran t_reset_s when osc_relative=0 fall=1 td=7u
+if t_cross_s < 0 or t_set_s < t_cross_s or t_cross_low_s < t_set_s or t_reset_s < t_cross_low_s
   echo error = a delay was not measured
   quit 1
 end
-let upper_delay = t_set - t_cross
-let lower_delay = t_reset - t_cross_low
-echo upper_delay = $&upper_delay
-echo lower_delay = $&lower_delay
+let upper_delay_s = t_set_s - t_cross_s
+let lower_delay_s = t_reset_s - t_cross_low_s
+echo upper_delay_s = $&upper_delay_s
+echo lower_delay_s = $&lower_delay_s
 .endc
 .end
 """
@@ -256,19 +256,20 @@ def block_fit(folder, files, vdd):
     v1, v2, ich, idis = [], [], [], []
     for temp in TEMPERATURES:
         text = core_runs.ngspice(folder, f"thresholds_{temp}c", THRESHOLDS.format(temp=temp, **files))
-        figures = fit.read_figures(text, ["v1", "v2", "supply_na"], f"thresholds_{temp}c")
-        if figures["supply_na"] < 10 or not 0 < figures["v2"] < figures["v1"] < vdd:
+        figures = fit.read_figures(text, ["v1_v", "v2_v", "supply_na"], f"thresholds_{temp}c")
+        if figures["supply_na"] < 10 or not 0 < figures["v2_v"] < figures["v1_v"] < vdd:
             raise BenchError(f"the threshold generator did not start at {temp} C: {figures}")
-        v1.append(figures["v1"])
-        v2.append(figures["v2"])
+        v1.append(figures["v1_v"])
+        v2.append(figures["v2_v"])
         text = core_runs.ngspice(folder, f"converter_{temp}c",
-                       CONVERTER.format(temp=temp, v1=figures["v1"], v2=figures["v2"], resistor=resistor_units(),
-                                        **files))
-        currents = fit.read_figures(text, ["ich_v1", "ich_v2", "idis_v1", "idis_v2"], f"converter_{temp}c")
+                                   CONVERTER.format(temp=temp, v1=figures["v1_v"], v2=figures["v2_v"],
+                                                    resistor=resistor_units(), **files))
+        currents = fit.read_figures(text, ["ich_at_v1_a", "ich_at_v2_a", "idis_at_v1_a", "idis_at_v2_a"],
+                                    f"converter_{temp}c")
         if min(currents.values()) <= 0:
             raise BenchError(f"a converter copy carries no current at {temp} C: {currents}")
-        ich.append((currents["ich_v1"] + currents["ich_v2"]) / 2)
-        idis.append((currents["idis_v1"] + currents["idis_v2"]) / 2)
+        ich.append((currents["ich_at_v1_a"] + currents["ich_at_v2_a"]) / 2)
+        idis.append((currents["idis_at_v1_a"] + currents["idis_at_v2_a"]) / 2)
     return v1, v2, ich, idis
 
 
@@ -285,9 +286,9 @@ def comparator_delays(folder, files, vdd, v1, v2, ich, idis, ceff):
             rise_from=high - span, rise_to=high + span, rise_end=f"{rise_end:.4f}",
             fall_from=low + span, fall_to=low - span, fall_start=f"{fall_start:.4f}", fall_end=f"{fall_end:.4f}",
             stop=f"{fall_end + 1:.4f}", **files))
-        delays = fit.read_figures(text, ["upper_delay", "lower_delay"], f"comparators_{temp}c")
-        upper.append(delays["upper_delay"])
-        lower.append(delays["lower_delay"])
+        delays = fit.read_figures(text, ["upper_delay_s", "lower_delay_s"], f"comparators_{temp}c")
+        upper.append(delays["upper_delay_s"])
+        lower.append(delays["lower_delay_s"])
     return upper, lower
 
 
@@ -381,6 +382,8 @@ def main():
         print(f"{name.lower()}_{UNITS[name]} = {value:.6g}")
     print(f"upper_delay_osc_ns = {timing['upper_delay'] * 1e9:.2f}")
     print(f"lower_delay_osc_ns = {timing['lower_delay'] * 1e9:.2f}")
+    print(f"comparator_upper_27c_ns = {upper[TEMPERATURES.index(27)] * 1e9:.2f}")
+    print(f"comparator_lower_27c_ns = {lower[TEMPERATURES.index(27)] * 1e9:.2f}")
     print(f"core_v1_27c_v = {timing['v1']:.6g}")
     print(f"core_v2_27c_v = {timing['v2']:.6g}")
     print(f"core_period_27c_us = {timing['period'] * 1e6:.5f}")
