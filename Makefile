@@ -85,7 +85,7 @@ sweep: all
 	signoff sim $(SIM_CONFIG) sweep --corner $(CORNER) --out build/sweep/$(CORNER)
 
 mc: all
-	signoff sim $(CONFIG) period --corner tt --samples 200 $(if $(JOBS),-j $(JOBS)) --out build/mc/tt
+	signoff sim $(CONFIG) period --corner tt --samples 200 -j $(or $(JOBS),2) --out build/mc/tt
 
 # crossings of the ranges outside the locked corners, each bench once, outside CI (VIEW=--schematic for the
 # schematic core)

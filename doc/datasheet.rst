@@ -29,11 +29,13 @@ The period is
 
     T = Ceff (V1 - V2) (1 / ich + 1 / idis) + 2 (tu + tl)
 
-where Ceff is the capacitance of the timing node, ich and idis are the charge and discharge currents, and tu and
-tl are the delays of the upper and the lower comparator. The ramp runs on past each threshold for one delay
-before it turns, so each half period holds both delays. The real-number model model/pomtic_core_model.sv
-computes exactly this equation, with V1 and V2 quadratic in temperature and the currents and delays linear, and
-scales the period by 1 + s (vdd - vdd0), a supply term fitted at the corner's supply vdd0.
+where Ceff is the capacitance of the timing node, ich and idis are the charge and discharge currents, and tu and tl
+are the effective turn-around times at the upper and the lower threshold. Each runs from cap crossing its threshold
+to the turn of the ramp, so it holds the comparator's delay and the rest of the loop, the latch and the switches
+that steer the current. The ramp runs on past each threshold for that time before it turns, so each half period
+holds both. The real-number model model/pomtic_core_model.sv computes exactly this equation, with V1 and V2
+quadratic in temperature and the currents and turn-around times linear, and scales the period by
+1 + s (vdd - vdd0), a supply term fitted at the corner's supply vdd0.
 
 Ports
 -----
@@ -324,8 +326,8 @@ anywhere between 0 and 1 count on a correct design. A 200-sample run of ``make m
 commit 1852639, whose circuits and layout are those of 8a8945b, reads a spread of 1.48 %. The settled period of the
 extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. The
 core's own configuration, signoff/pomtic_core.toml, holds that period between 4.9 and 29.7 us in its row
-period_fast_window. After a
-supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
+period_fast_window. After a supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff
+(bias_start bench, same run).
 
 Model
 -----
@@ -333,10 +335,11 @@ Model
 The model bench fits the model at each corner's process and supply. V1 and V2 come from the threshold
 generator on its bias, one transient at each of 0, 27 and 70 C. ich and idis come from the converter with R as
 its drawn units, each copy held at V1 and then at V2. One run of the extracted core at 27 C gives Ceff, as the
-fitted ich over the slope of the rising ramp of cap, and the delays from cap crossing the core's own V1 or V2 to
-the osc edge. The ramp turns some 100 ns after each osc edge while the switches steer, so both delays are grown
-in their own ratio until the equation gives that run's period. The comparators, run at the core's thresholds and
-ramp rates, give only the temperature slopes of the delays. The supply term s is the relative slope of the
+fitted ich over the slope of the rising ramp of cap, and the times from cap crossing the core's own V1 or V2 to
+the osc edge. The ramp turns some 100 ns after each osc edge while the switches steer, so both times are grown in
+their own ratio until the equation gives that run's period. The fitted tu and tl are therefore effective
+turn-around times of the whole loop, not comparator delays. The comparators with the latch, run at the core's
+thresholds and ramp rates, give only their temperature slopes. The supply term s is the relative slope of the
 core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the core at 0 or 70 C enters the fit.
 
 .. list-table::
@@ -358,7 +361,7 @@ core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the c
      - 4.22 pF
      - 4.60 pF
      - 3.86 pF
-   * - tu, tl
+   * - tu, tl, effective turn-around times
      - 428, 353 ns
      - 488, 424 ns
      - 357, 282 ns
@@ -377,6 +380,12 @@ core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the c
 
 The model's counts in Icarus lie within 0.78 count of 2^k T fref at 0, 35 and 70 C in both settings.
 ``make model CORNER=tt`` prints these parameters beside the figures.
+
+At tt the comparators with the latch take 292 and 215 ns from their threshold to the osc edge, and in the
+extracted core cap's crossing of V1 and V2 reaches the osc edge after 394 and 325 ns (``make model CORNER=tt``
+on commit 3727477, model bench, extracted core). The rest of tu and tl is the turn of the ramp. The same model
+with the crossing times in place of tu and tl, printed as unscaled_agreement_pct beside agreement_pct, agrees
+with the extracted core at 0 and 70 C within 0.90 % at tt.
 
 Reading noise
 -------------

@@ -239,6 +239,13 @@ tolerances, so the failure is one of convergence and not of the circuit. The cur
 1e-13, which suits currents of a few nA, and every node has a 10 TOhm shunt (rshunt), which leaks 20 fA from
 the timing node against 50 nA of ramp current. All four runs complete with both settings.
 
+A mistyped ``make sim CORNER=xx`` or ``TEMP=abc`` emptied the folder of the last good run before it failed, and
+``make sim`` at a second corner wrote over the first, because every run shared one folder and signoff sim empties
+its folder before it reads its arguments. Each run of ``make sim``, ``pex``, ``sweep`` and ``model`` now writes to
+a folder of its own corner, and of its temperature for sim and pex, and make checks CORNER and TEMP before any
+command runs. With TEMP at 27 by default, ``make sim CORNER=ss`` ran at 27 C instead of the corner's 0 C, so
+TEMP now defaults to the corner's own temperature.
+
 Supply
 ------
 

@@ -26,9 +26,10 @@ to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
 
 The rows below bind the design, each with its worst corner above half of its limit. doc/datasheet.rst gives every
 row of the specification in its Results section, with the model's parameters, the reading noise and the curves.
-The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 8a8945b, on
-the extracted core, at tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C,
-best).
+The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 8a8945b at tt
+(1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). The transistor rows
+run on the extracted core, loop_stability on the schematic converter with the extracted wire loads, and
+fast_conversion on the real-number model fitted to the extracted core.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -52,20 +53,40 @@ Icarus Verilog, KLayout with IHP's PCells, OpenROAD-flow-scripts with Yosys and 
 with pytest, NumPy and the klayout module (and matplotlib for the curves) and the signoff command, which judges
 every row of the specification.
 
-CORNER is tt, ss or ff, the corners locked in signoff/pomtic.limits.toml, or one of the crossing corners of
-benches/crossings.toml (sf, fs, tt_worst_passives, tt_best_passives, ss_best_passives and ff_worst_passives).
-TEMP is a temperature from 0 to 70 C. Make stops on any other value before it touches a folder, and each run
-writes to a folder of its own under build/, so a run at another corner keeps the last one.
+CORNER is tt (the default), ss or ff, the corners locked in signoff/pomtic.limits.toml, or one of the crossing
+corners of benches/crossings.toml (sf, fs, tt_worst_passives, tt_best_passives, ss_best_passives and
+ff_worst_passives). TEMP, for `make sim` and `make pex`, is a temperature from 0 to 70 C and defaults to the
+corner's own. `make sweep` and `make model` run their own temperatures and refuse a TEMP. Make stops on any other
+value with a message that names the variable and its valid values, before it touches a folder. Each run writes to
+a folder of its own corner, and of its temperature for sim and pex, so a run at another corner keeps the last
+one.
 
-TIMES_TABLE
+| Command | Runs | Folder | Time | A line of its output |
+|---|---|---|---|---|
+| `make check` | the tool loop of .ci/run, the kit and the klayout module | none | under 1 s | `check: every tool, the kit and the klayout module are present` |
+| `make` | the d_cosim library of pomtic_ctrl and the core's GDS | build/cosim, build/gds | 2 s | its iverilog and klayout commands |
+| `make sim` | sensor bench, the extracted core with pomtic_ctrl in d_cosim | build/sim/CORNER_TEMP | 5.6 min | `row conversion, met: 0.3205918 LSB (at most 1) at tt temp=27.0` |
+| `make pex` | extraction of the core, then the sensor bench as `make sim` | build/pex/CORNER_TEMP | 2 s and `make sim` | `wrote build/extracted/pomtic_core.spice` |
+| `make sweep` | sweep bench, the extracted core at eight temperatures | build/sweep/CORNER | 3.8 min | `row error_trim, met: 0.0547 C (at most 2) at tt` |
+| `make model` | model bench, the fit and the model's figures with pomtic_ctrl | build/model/CORNER | 3.1 min | `agreement_pct = 0.1158` |
+| `make logic` | logic bench, reset test and the OpenROAD flow of pomtic_ctrl | build/logic | 1.9 min | `row flow_setup, met: 797.5764 ns (at least 0) at tt` |
+| `make layout` | DRC and LVS of the core, then layout/rules.py | build/signoff/pomtic_core | 7 s | `lu_b worst_um = 13.965 limit_um = 20 violations = 0` |
+| `make picture` | redraws doc/pomtic_core_layout.png | none | 3 s | its klayout command |
+| `make mc` | period bench at tt with 200 mismatch samples, JOBS=2 by default | build/mc/tt | about 45 min | `row spread, met: 0.008693267 (at most 0.02) at tt, sigma/mean of 4 samples` |
+| `make crossings` | eight benches at each of the ten crossings of the design review, JOBS=2 by default | build/crossings | about 45 min | `supply ss vdd=1.32: period_108_us=25.255, period_120_us=25.238, period_132_us=25.23, shift_c=0.3401` |
+| `make test` | the measurement tests, then `signoff run` on each configuration in signoff/ | build/signoff, build/logs | 15.0 min on 8 cores | its last line, the verdict |
 
-The times were taken on this machine with at most 2 cores, one ngspice process for each bench. `make crossings`
-runs the crossing table of the design review (JOBS=2 by default) and `make picture` redraws
-doc/pomtic_core_layout.png. `make logic` runs the logic bench, the reset test and the OpenROAD flow of
-pomtic_ctrl. `make test` runs the measurement tests, then `signoff run` on each configuration in signoff/ and
-prints signoff/pending. It took 15.0 minutes on 8 cores in the clean-clone run of .ci/run on commit 8a8945b,
-whose longest parts were the benches of the rows (10.7 minutes) and the fault check (4.1 minutes). The last line
-of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
+The times and lines come from runs at tt on commit 3727477 on this machine, one run at a time, except for three
+rows. The time of `make mc` is 200 samples at 27 s each on two cores, from a run of its command with 4 samples
+and -j 1, which printed the line above. `make crossings` was run at one crossing, ss at 1.32 V, with
+`CROSSINGS=ss:vdd=1.32 JOBS=1`, which took 8.8 minutes and printed the line above, and ten crossings on two cores
+take about half of ten such runs. `make test` was not run here, and its time is that of the clean-clone run of .ci/run
+on commit 8a8945b, whose longest parts were the benches of the rows (10.7 minutes) and the fault check
+(4.1 minutes).
+
+`make test` is what .ci/run calls. It runs the measurement tests with `python3 -m pytest -q tests`, measures the
+layout's rules, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
 signoff/pending the verdict is SIGNOFF OPEN.
 
 `signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, `vref` the
@@ -81,10 +102,11 @@ The period is
     T = 2 Ceff (V1 - V2) / I + 2 (tu + tl),   I = vref / (M R)
 
 where Ceff is the capacitance of the timing node, M = 5 is the ratio of the current copies to the resistor
-branch, and tu and tl are the delays of the upper and the lower comparator. The ramp runs on past each
-threshold for one delay before it turns, so each half period holds both. The voltage-to-current converter
-forces vref across a 2 MOhm rppd resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2 falls with
-the threshold. T falls by 0.33 %/K at the typical corner (sweep bench, extracted core).
+branch, and tu and tl are the effective turn-around times at the upper and the lower threshold. Each holds the
+comparator's delay and the rest of the loop, the latch and the switches that steer the current, and the ramp runs
+on past each threshold for that time before it turns, so each half period holds both. The voltage-to-current
+converter forces vref across a 2 MOhm rppd resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2
+falls with the threshold. T falls by 0.33 %/K at the typical corner (sweep bench, extracted core).
 
 The threshold generator is the design's technique. Five ratioed transistors set V1 and V2 from width ratios
 against the bias current. A PMOS source from pbias (P1) feeds the diode N1, whose gate-source voltage is V1. N2,
