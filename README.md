@@ -24,8 +24,8 @@ to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
 
 ## Results
 
-The rows below bind the design, each with its worst corner above half of its limit. doc/datasheet.rst gives every
-row of the specification in its Results section, with the model's parameters, the reading noise and the curves.
+The rows below bind the design, each with its worst corner above half of its limit. The datasheet gives every row
+of the specification in its section Results, with the model's parameters, the reading noise and the curves.
 The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 8a8945b at tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). The transistor rows
 run on the extracted core, loop_stability on the schematic converter with the extracted wire loads, and
@@ -42,8 +42,8 @@ fast_conversion on the real-number model fitted to the extracted core.
 | startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us |
 | conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 |
 
-A blank cell is a corner that the row does not take. doc/design_review.rst keeps the crossing runs and the
-project's design targets, where the supply shift misses the target of 0.15 C at ss.
+A blank cell is a corner that the row does not take. The design review keeps the crossing runs and the project's
+design targets, where the supply shift misses the target of 0.15 C at ss.
 
 ## Use
 
