@@ -383,9 +383,10 @@ The model's counts in Icarus lie within 0.78 count of 2^k T fref at 0, 35 and 70
 
 At tt the comparators with the latch take 292 and 215 ns from their threshold to the osc edge, and in the
 extracted core cap's crossing of V1 and V2 reaches the osc edge after 394 and 325 ns (``make model CORNER=tt``
-on commit 3727477, model bench, extracted core). The rest of tu and tl is the turn of the ramp. The same model
-with the crossing times in place of tu and tl, printed as unscaled_agreement_pct beside agreement_pct, agrees
-with the extracted core at 0 and 70 C within 0.90 % at tt.
+on commit 3727477, model bench, extracted core). The rest of tu and tl is the turn of the ramp while the switches
+steer, with the small difference between the core's ramps and the fitted currents. The same model with the
+crossing times in place of tu and tl, printed as unscaled_agreement_pct beside agreement_pct, agrees with the
+extracted core at 0 and 70 C within 0.90 % at tt.
 
 Reading noise
 -------------
