@@ -35,6 +35,12 @@ $(error TEMP=$(TEMP) is given, but make sweep and make model take no TEMP, since
   model 0, 27 and 70 C at the corner. Give TEMP to make sim or make pex)
 endif
 endif
+ifneq ($(filter mc logic,$(MAKECMDGOALS)),)
+ifeq ($(findstring command line,$(origin CORNER) $(origin TEMP))$(filter sim sweep model pex,$(MAKECMDGOALS)),command line)
+$(error make mc and make logic take no CORNER or TEMP, since mc runs the period bench at tt and 27 C and the logic \
+  has no analog corner. Give CORNER and TEMP to make sim or make pex)
+endif
+endif
 ifneq ($(filter sim pex,$(MAKECMDGOALS)),)
 ifneq ($(shell awk -v temp='$(TEMP)' 'BEGIN { if (temp ~ /^[0-9]+(\.[0-9]+)?$$/ && temp + 0 <= 70) print "ok" }'),ok)
 $(error TEMP=$(TEMP) is not a temperature of the specification. Give TEMP a number of degrees C from 0 to 70)
