@@ -56,9 +56,9 @@ every row of the specification.
 CORNER is tt (the default), ss or ff, the corners locked in signoff/pomtic.limits.toml, or one of the crossing
 corners of benches/crossings.toml (sf, fs, tt_worst_passives, tt_best_passives, ss_best_passives and
 ff_worst_passives). TEMP, for `make sim` and `make pex`, is a temperature from 0 to 70 C and defaults to the
-corner's own. `make sweep` and `make model` run their own temperatures and refuse a TEMP, and `make mc` and `make
-logic` refuse both. Make stops on any other value with a message that names the variable and its valid values,
-before it touches a folder. Each run writes to a folder of its own corner, and of its temperature for sim and pex,
+corner's own. `make sweep` and `make model` run their own temperatures and refuse a TEMP, and `make mc` and
+`make logic` refuse both. Make stops on any other value with a message that names the variable and its valid
+values, before it touches a folder. Each run writes to a folder of its own corner, and of its temperature for sim and pex,
 so a run at another corner keeps the last one.
 
 | Command | Runs | Folder | Time | A line of its output |
