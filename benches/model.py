@@ -1,5 +1,3 @@
-"""Fit of the core model at the corner's process and supply, and the model's figures with the controller."""
-
 import os
 import subprocess
 import sys
@@ -16,6 +14,12 @@ ENDS = [0, 70]
 SUPPLIES = [1.08, 1.32]
 FREF = 1e6
 SETTINGS = {"fast": 6, "fine": 11}
+UNITS = {
+    "V1_0": "v", "V1_SLOPE": "v_per_k", "V1_CURVE": "v_per_k2", "V2_0": "v", "V2_SLOPE": "v_per_k",
+    "V2_CURVE": "v_per_k2", "ICH_0": "a", "ICH_TC": "per_k", "IDIS_0": "a", "IDIS_TC": "per_k", "CEFF": "f",
+    "TU_0": "s", "TU_TC": "per_k", "TL_0": "s", "TL_TC": "per_k", "START": "s", "SUPPLY_SLOPE": "per_v",
+    "VDD": "v",
+}
 
 THRESHOLDS = """pomtic_vtgen thresholds on the bias at {temp} C
 .include "{header}"
@@ -42,15 +46,15 @@ vtap tap 0 0.6
 save v(v1) v(v2) i(vgen)
 * a transient, because an operating point can settle the beta multiplier at zero current
 tran 20n 50u
-let upper = -1
-let lower = -1
-let supply = 0
-meas tran upper avg v(v1) from=40u to=50u
-meas tran lower avg v(v2) from=40u to=50u
-meas tran supply avg i(vgen) from=40u to=50u
-let supply_na = -supply*1e9
-echo v1 = $&upper
-echo v2 = $&lower
+let upper_v = -1
+let lower_v = -1
+let supply_a = 0
+meas tran upper_v avg v(v1) from=40u to=50u
+meas tran lower_v avg v(v2) from=40u to=50u
+meas tran supply_a avg i(vgen) from=40u to=50u
+let supply_na = -supply_a*1e9
+echo v1_v = $&upper_v
+echo v2_v = $&lower_v
 echo supply_na = $&supply_na
 .endc
 .end
@@ -90,22 +94,22 @@ xwire_res res 0 cparasitic c=20f
 .control
 save i(vcharge) i(vdischarge)
 tran 20n 80u
-let charge_low = 0
-let charge_high = 0
-let discharge_low = 0
-let discharge_high = 0
-meas tran charge_low avg i(vcharge) from=40u to=50u
-meas tran charge_high avg i(vcharge) from=70u to=80u
-meas tran discharge_low avg i(vdischarge) from=40u to=50u
-meas tran discharge_high avg i(vdischarge) from=70u to=80u
-let ich_v2 = charge_low
-let ich_v1 = charge_high
-let idis_v2 = -discharge_low
-let idis_v1 = -discharge_high
-echo ich_v1 = $&ich_v1
-echo ich_v2 = $&ich_v2
-echo idis_v1 = $&idis_v1
-echo idis_v2 = $&idis_v2
+let charge_low_a = 0
+let charge_high_a = 0
+let discharge_low_a = 0
+let discharge_high_a = 0
+meas tran charge_low_a avg i(vcharge) from=40u to=50u
+meas tran charge_high_a avg i(vcharge) from=70u to=80u
+meas tran discharge_low_a avg i(vdischarge) from=40u to=50u
+meas tran discharge_high_a avg i(vdischarge) from=70u to=80u
+let ich_at_v2_a = charge_low_a
+let ich_at_v1_a = charge_high_a
+let idis_at_v2_a = -discharge_low_a
+let idis_at_v1_a = -discharge_high_a
+echo ich_at_v1_a = $&ich_at_v1_a
+echo ich_at_v2_a = $&ich_at_v2_a
+echo idis_at_v1_a = $&idis_at_v1_a
+echo idis_at_v2_a = $&idis_at_v2_a
 .endc
 .end
 """
@@ -135,9 +139,9 @@ resume
 delete all
 stop when v(osc) > 0.6
 resume
-meas tran first when v(osc)=0.6 rise=1
-meas tran second when v(osc)=0.6 rise=2
-let target = second + {periods} * (second - first)
+meas tran first_s when v(osc)=0.6 rise=1
+meas tran second_s when v(osc)=0.6 rise=2
+let target = second_s + {periods} * (second_s - first_s)
 delete all
 stop when time > $&target
 resume
@@ -204,22 +208,22 @@ tran 2n {stop}u 0 5n
 let difference = v(inp) - v(inn)
 let difference_low = v(v2) - v(falling)
 let osc_relative = v(osc) - {half}
-let t_cross = -1
-let t_set = -1
-let t_cross_low = -1
-let t_reset = -1
-meas tran t_cross when difference=0 rise=1 td=7u
-meas tran t_set when osc_relative=0 rise=1 td=7u
-meas tran t_cross_low when difference_low=0 rise=1 td=7u
-meas tran t_reset when osc_relative=0 fall=1 td=7u
-if t_cross < 0 or t_set < t_cross or t_cross_low < t_set or t_reset < t_cross_low
+let t_cross_s = -1
+let t_set_s = -1
+let t_cross_low_s = -1
+let t_reset_s = -1
+meas tran t_cross_s when difference=0 rise=1 td=7u
+meas tran t_set_s when osc_relative=0 rise=1 td=7u
+meas tran t_cross_low_s when difference_low=0 rise=1 td=7u
+meas tran t_reset_s when osc_relative=0 fall=1 td=7u
+if t_cross_s < 0 or t_set_s < t_cross_s or t_cross_low_s < t_set_s or t_reset_s < t_cross_low_s
   echo error = a delay was not measured
   quit 1
 end
-let upper_delay = t_set - t_cross
-let lower_delay = t_reset - t_cross_low
-echo upper_delay = $&upper_delay
-echo lower_delay = $&lower_delay
+let upper_delay_s = t_set_s - t_cross_s
+let lower_delay_s = t_reset_s - t_cross_low_s
+echo upper_delay_s = $&upper_delay_s
+echo lower_delay_s = $&lower_delay_s
 .endc
 .end
 """
@@ -252,19 +256,20 @@ def block_fit(folder, files, vdd):
     v1, v2, ich, idis = [], [], [], []
     for temp in TEMPERATURES:
         text = core_runs.ngspice(folder, f"thresholds_{temp}c", THRESHOLDS.format(temp=temp, **files))
-        figures = fit.read_figures(text, ["v1", "v2", "supply_na"], f"thresholds_{temp}c")
-        if figures["supply_na"] < 10 or not 0 < figures["v2"] < figures["v1"] < vdd:
+        figures = fit.read_figures(text, ["v1_v", "v2_v", "supply_na"], f"thresholds_{temp}c")
+        if figures["supply_na"] < 10 or not 0 < figures["v2_v"] < figures["v1_v"] < vdd:
             raise BenchError(f"the threshold generator did not start at {temp} C: {figures}")
-        v1.append(figures["v1"])
-        v2.append(figures["v2"])
+        v1.append(figures["v1_v"])
+        v2.append(figures["v2_v"])
         text = core_runs.ngspice(folder, f"converter_{temp}c",
-                       CONVERTER.format(temp=temp, v1=figures["v1"], v2=figures["v2"], resistor=resistor_units(),
-                                        **files))
-        currents = fit.read_figures(text, ["ich_v1", "ich_v2", "idis_v1", "idis_v2"], f"converter_{temp}c")
+                                   CONVERTER.format(temp=temp, v1=figures["v1_v"], v2=figures["v2_v"],
+                                                    resistor=resistor_units(), **files))
+        currents = fit.read_figures(text, ["ich_at_v1_a", "ich_at_v2_a", "idis_at_v1_a", "idis_at_v2_a"],
+                                    f"converter_{temp}c")
         if min(currents.values()) <= 0:
             raise BenchError(f"a converter copy carries no current at {temp} C: {currents}")
-        ich.append((currents["ich_v1"] + currents["ich_v2"]) / 2)
-        idis.append((currents["idis_v1"] + currents["idis_v2"]) / 2)
+        ich.append((currents["ich_at_v1_a"] + currents["ich_at_v2_a"]) / 2)
+        idis.append((currents["idis_at_v1_a"] + currents["idis_at_v2_a"]) / 2)
     return v1, v2, ich, idis
 
 
@@ -281,25 +286,36 @@ def comparator_delays(folder, files, vdd, v1, v2, ich, idis, ceff):
             rise_from=high - span, rise_to=high + span, rise_end=f"{rise_end:.4f}",
             fall_from=low + span, fall_to=low - span, fall_start=f"{fall_start:.4f}", fall_end=f"{fall_end:.4f}",
             stop=f"{fall_end + 1:.4f}", **files))
-        delays = fit.read_figures(text, ["upper_delay", "lower_delay"], f"comparators_{temp}c")
-        upper.append(delays["upper_delay"])
-        lower.append(delays["lower_delay"])
+        delays = fit.read_figures(text, ["upper_delay_s", "lower_delay_s"], f"comparators_{temp}c")
+        upper.append(delays["upper_delay_s"])
+        lower.append(delays["lower_delay_s"])
     return upper, lower
 
 
-def run_model(folder, parameters):
-    """Compile the model with the controller at the fitted parameters, and return its transcript."""
-    binary = folder / "model_bench.vvp"
+def delay_parameters(upper, lower, upper_slope, lower_slope, start_edge):
+    """TU_0, TU_TC, TL_0, TL_TC and START for the delays at 27 C, each with its slope in s/K held, and the first
+    edge start_edge after the bias, less the delay of the first ramp."""
+    return {"TU_0": upper, "TU_TC": upper_slope / upper, "TL_0": lower, "TL_TC": lower_slope / lower,
+            "START": max(0.0, start_edge - upper)}
+
+
+def run_model(folder, parameters, name="model_bench", table_only=False):
+    """Compile the model with the controller at the parameters given, and return its transcript. With table_only
+    the bench prints the model's period table and converts nothing."""
+    binary = folder / f"{name}.vvp"
     overrides = [f"-Pmodel_bench.{name}={value!r}" for name, value in parameters.items()]
     sources = [ROOT / "rtl/pomtic_ctrl.sv", ROOT / "model/pomtic_core_model.sv", ROOT / "benches/model_bench.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), "-s", "model_bench", *overrides,
                            *map(str, sources)], capture_output=True, text=True)
-    if done.returncode != 0:
+    # iverilog exits 0 on a parameter value it cannot read and keeps the default
+    if done.returncode != 0 or "error" in done.stderr.lower():
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "model bench done" not in done.stdout or "overflow" in done.stdout:
-        raise BenchError("the model bench did not finish; see model_bench.log")
+    marker = "model bench table done" if table_only else "model bench done"
+    done = subprocess.run(["vvp", "-n", str(binary), *(["+table_only"] if table_only else [])], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or marker not in done.stdout or "overflow" in done.stdout:
+        raise BenchError(f"the model bench did not finish; see {name}.log")
     return done.stdout
 
 
@@ -342,10 +358,10 @@ def main():
 
     # the comparator bench gives the relative slope of the delay to the osc edge, the turn is held
     upper, lower = comparator_delays(folder, files, vdd, v1, v2, ich, idis, ceff)
-    tu_tc = fit.relative_line(TEMPERATURES, upper)[1] * timing["upper_delay"] / tu_0
-    tl_tc = fit.relative_line(TEMPERATURES, lower)[1] * timing["lower_delay"] / tl_0
-    first_ramp = ceff * v1_fit[0] / charge_27 + tu_0
-    start = max(0.0, timing["first_edge"] - 1e-6 - first_ramp)
+    upper_slope = fit.relative_line(TEMPERATURES, upper)[1] * timing["upper_delay"]
+    lower_slope = fit.relative_line(TEMPERATURES, lower)[1] * timing["lower_delay"]
+    start_edge = timing["first_edge"] - 1e-6 - ceff * v1_fit[0] / charge_27
+    delays = delay_parameters(tu_0, tl_0, upper_slope, lower_slope, start_edge)
 
     # the supply term from the core at 27 C at both ends of the supply range and at the corner's own supply,
     # whose run is the one above
@@ -359,15 +375,17 @@ def main():
         "V1_0": v1_fit[0], "V1_SLOPE": v1_fit[1], "V1_CURVE": v1_fit[2],
         "V2_0": v2_fit[0], "V2_SLOPE": v2_fit[1], "V2_CURVE": v2_fit[2],
         "ICH_0": ich_fit[0], "ICH_TC": ich_fit[1], "IDIS_0": idis_fit[0], "IDIS_TC": idis_fit[1],
-        "CEFF": ceff, "TU_0": tu_0, "TU_TC": tu_tc, "TL_0": tl_0, "TL_TC": tl_tc,
-        "START": start, "SUPPLY_SLOPE": supply_slope, "VDD": vdd,
+        "CEFF": ceff, "TU_0": delays["TU_0"], "TU_TC": delays["TU_TC"], "TL_0": delays["TL_0"],
+        "TL_TC": delays["TL_TC"], "START": delays["START"], "SUPPLY_SLOPE": supply_slope, "VDD": vdd,
     }
     for name, value in parameters.items():
-        print(f"{name.lower()} = {value:.6g}")
+        print(f"{name.lower()}_{UNITS[name]} = {value:.6g}")
     print(f"upper_delay_osc_ns = {timing['upper_delay'] * 1e9:.2f}")
     print(f"lower_delay_osc_ns = {timing['lower_delay'] * 1e9:.2f}")
-    print(f"core_v1_27c = {timing['v1']:.6g}")
-    print(f"core_v2_27c = {timing['v2']:.6g}")
+    print(f"comparator_upper_27c_ns = {upper[TEMPERATURES.index(27)] * 1e9:.2f}")
+    print(f"comparator_lower_27c_ns = {lower[TEMPERATURES.index(27)] * 1e9:.2f}")
+    print(f"core_v1_27c_v = {timing['v1']:.6g}")
+    print(f"core_v2_27c_v = {timing['v2']:.6g}")
     print(f"core_period_27c_us = {timing['period'] * 1e6:.5f}")
     for supply, period in zip(supplies, supply_periods):
         print(f"core_period_27c_{round(supply * 100)}_us = {period * 1e6:.5f}")
@@ -397,7 +415,16 @@ def main():
     for setting, temp, count, expected, _ in conversions:
         worst_count = max(worst_count, abs(count - expected))
     print(f"count_error_lsb = {worst_count:.4f}")
+
+    # the same model with the delays as measured to the osc edge, before they are grown to the 27 C period
+    unscaled = dict(parameters, **delay_parameters(timing["upper_delay"], timing["lower_delay"], upper_slope,
+                                                   lower_slope, start_edge))
+    unscaled_periods = dict(fit.read_period_table(run_model(folder, unscaled, "model_bench_unscaled", True)))
+    for temp in ENDS:
+        print(f"unscaled_model_period_{temp}c_us = {unscaled_periods[float(temp)] * 1e6:.5f}")
     print(f"agreement_pct = {fit.agreement({temp: model_periods[temp] for temp in core_periods}, core_periods):.4f}")
+    print(f"unscaled_agreement_pct = "
+          f"{fit.agreement({temp: unscaled_periods[temp] for temp in core_periods}, core_periods):.4f}")
 
 
 if __name__ == "__main__":

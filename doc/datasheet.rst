@@ -29,11 +29,13 @@ The period is
 
     T = Ceff (V1 - V2) (1 / ich + 1 / idis) + 2 (tu + tl)
 
-where Ceff is the capacitance of the timing node, ich and idis are the charge and discharge currents, and tu and
-tl are the delays of the upper and the lower comparator. The ramp runs on past each threshold for one delay
-before it turns, so each half period holds both delays. The real-number model model/pomtic_core_model.sv
-computes exactly this equation, with V1 and V2 quadratic in temperature and the currents and delays linear, and
-scales the period by 1 + s (vdd - vdd0), a supply term fitted at the corner's supply vdd0.
+where Ceff is the capacitance of the timing node, ich and idis are the charge and discharge currents, and tu and tl
+are the effective turn-around times at the upper and the lower threshold. Each runs from cap crossing its threshold
+to the turn of the ramp, so it holds the comparator's delay and the rest of the loop, the latch and the switches
+that steer the current. The ramp runs on past each threshold for that time before it turns, so each half period
+holds both. The real-number model model/pomtic_core_model.sv computes exactly this equation, with V1 and V2
+quadratic in temperature and the currents and turn-around times linear, and scales the period by
+1 + s (vdd - vdd0), a supply term fitted at the corner's supply vdd0.
 
 Ports
 -----
@@ -204,8 +206,15 @@ Results
 
 The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 8a8945b,
 which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
-(capacitance only). The model rows come from the real-number model fitted at each corner by the model bench and
-run with pomtic_ctrl in Icarus.
+(capacitance only), and the standard cells of the benches are simulated from the kit's extracted layout. The loop
+bench opens the loop inside the schematic converter and takes the wire loads of its amplifier and resistor nets
+from the extracted core. The model rows come from the real-number model fitted at each corner by the model bench
+and run with pomtic_ctrl in Icarus.
+
+The sweep bench runs the core at 0, 10, 30, 35, 40, 45, 60 and 70 C at the corner's process and supply, and its
+30 to 45 C row takes the four points in that range. The supply bench runs the core at 27 C at 1.08, 1.2 and
+1.32 V and turns the change of the period into a reading shift through the period's slope between the trim points
+at 1.2 V. A valid edge of osc is the first that begins a period within 0.2 % of the settled period.
 
 .. list-table::
    :header-rows: 1
@@ -332,10 +341,13 @@ run with pomtic_ctrl in Icarus.
      -
      - flow bench, OpenROAD
 
-A blank cell is a corner that the row does not take. A 200-sample run of ``make mc`` on the extracted core of
+A blank cell is a corner that the row does not take. A count is a whole number, so the count error reads
+anywhere between 0 and 1 count on a correct design. A 200-sample run of ``make mc`` on the extracted core of
 commit 1852639, whose circuits and layout are those of 8a8945b, reads a spread of 1.48 %. The settled period of the
-extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. After a
-supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff (bias_start bench, same run).
+extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. The
+core's own configuration, signoff/pomtic_core.toml, holds that period between 4.9 and 29.7 us in its row
+period_fast_window. After a supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff
+(bias_start bench, same run).
 
 Model
 -----
@@ -343,10 +355,11 @@ Model
 The model bench fits the model at each corner's process and supply. V1 and V2 come from the threshold
 generator on its bias, one transient at each of 0, 27 and 70 C. ich and idis come from the converter with R as
 its drawn units, each copy held at V1 and then at V2. One run of the extracted core at 27 C gives Ceff, as the
-fitted ich over the slope of the rising ramp of cap, and the delays from cap crossing the core's own V1 or V2 to
-the osc edge. The ramp turns some 100 ns after each osc edge while the switches steer, so both delays are grown
-in their own ratio until the equation gives that run's period. The comparators, run at the core's thresholds and
-ramp rates, give only the temperature slopes of the delays. The supply term s is the relative slope of the
+fitted ich over the slope of the rising ramp of cap, and the times from cap crossing the core's own V1 or V2 to
+the osc edge. The ramp turns some 100 ns after each osc edge while the switches steer, so both times are grown in
+their own ratio until the equation gives that run's period. The fitted tu and tl are therefore effective
+turn-around times of the whole loop, not comparator delays. The comparators with the latch, run at the core's
+thresholds and ramp rates, give only their temperature slopes. The supply term s is the relative slope of the
 core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the core at 0 or 70 C enters the fit.
 
 .. list-table::
@@ -368,7 +381,7 @@ core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the c
      - 4.22 pF
      - 4.60 pF
      - 3.86 pF
-   * - tu, tl
+   * - tu, tl, effective turn-around times
      - 428, 353 ns
      - 488, 424 ns
      - 357, 282 ns
@@ -387,6 +400,13 @@ core's period at 27 C over 1.08, the corner's supply and 1.32 V. No run of the c
 
 The model's counts in Icarus lie within 0.78 count of 2^k T fref at 0, 35 and 70 C in both settings.
 ``make model CORNER=tt`` prints these parameters beside the figures.
+
+At tt the comparators with the latch take 292 and 215 ns from their threshold to the osc edge, and in the
+extracted core cap's crossing of V1 and V2 reaches the osc edge after 394 and 325 ns (``make model CORNER=tt``
+on commit 3727477, model bench, extracted core). The rest of tu and tl is the turn of the ramp while the switches
+steer, with the small difference between the core's ramps and the fitted currents. The same model with the
+crossing times in place of tu and tl, printed as unscaled_agreement_pct beside agreement_pct, agrees with the
+extracted core at 0 and 70 C within 0.90 % at tt.
 
 Reading noise
 -------------
@@ -469,4 +489,6 @@ Layout
 
 The drawn core occupies 54,788 um2 (signoff's pomtic_core.area_um2). The area is reported and not bound. The
 core passes the kit's KLayout DRC with zero errors and matches its schematic in LVS in
-``signoff run signoff/pomtic_core.toml``.
+``signoff run signoff/pomtic_core.toml``. layout/rules.py measures two of the kit's rules on the drawn core, the
+distance from N+ diffusion outside an n-well to the nearest substrate tie (LU.b, at most 20 um) and the space
+beside wide metal. It exits 1 on a violation and 2 when the layout cannot be read.

@@ -229,11 +229,22 @@ With a 100 ns step limit, the extracted and the schematic core at ff read two pe
 error at 30 C. A 50 ns limit gives the same period as a 20 ns one within 0.001 us, and every core transient
 now runs with it.
 
+The sweep, supply and vref benches run each core transient as an ngspice process of its own, one at a time.
+Each run halts at the second rising edge of osc and runs on for eight and a half of that first period, and the
+settled period is the mean of its last four periods.
+
 Two of 200 mismatch samples, the sweep at ss and 1.32 V and the sweep with worst passives stopped with
 'timestep too small' at the vref node just after en rose. Each such run passed with any small change to the
 tolerances, so the failure is one of convergence and not of the circuit. The current tolerance abstol is now
 1e-13, which suits currents of a few nA, and every node has a 10 TOhm shunt (rshunt), which leaks 20 fA from
 the timing node against 50 nA of ramp current. All four runs complete with both settings.
+
+A mistyped ``make sim CORNER=xx`` or ``TEMP=abc`` emptied the folder of the last good run before it failed, and
+``make sim`` at a second corner wrote over the first, because every run shared one folder and signoff sim empties
+its folder before it reads its arguments. Each run of ``make sim``, ``pex``, ``sweep`` and ``model`` now writes to
+a folder of its own corner, and of its temperature for sim and pex, and make checks CORNER and TEMP before any
+command runs. With TEMP at 27 by default, ``make sim CORNER=ss`` ran at 27 C instead of the corner's 0 C, so
+TEMP now defaults to the corner's own temperature.
 
 Supply
 ------

@@ -22,6 +22,79 @@ to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
                  C 3.8 pF to vss -- cap, driven by the latch switches
 ```
 
+## Results
+
+The rows below bind the design, each with its worst corner above half of its limit. The datasheet gives every row
+of the specification in its section Results, with the model's parameters, the reading noise and the curves.
+The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 8a8945b at tt
+(1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). The transistor rows
+run on the extracted core, loop_stability on the schematic converter with the extracted wire loads, and
+fast_conversion on the real-number model fitted to the extracted core.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| power_low, analog power while converting (stretch) | at most 3 uW | 2.82 uW | | |
+| fast_conversion, conversion time from the core off, fast setting | at most 2 ms | 1.376 ms | 1.835 ms | 1.005 ms |
+| loop_stability, phase margin of the converter loop | at least 60 degrees | 77.2 | 85.2 | 68.0 |
+| spread, sigma over mean of the period at 27 C, 30 samples | at most 2 % | 1.27 % | | |
+| bias_startup, self-biased blocks within 1 % after the supply ramp | at most 20 us | 8.5 us | 12.6 us | 9.6 us |
+| startup_enable, first valid edge after en | at most 50 us | 21.8 us | 31.2 us | 25.6 us |
+| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us |
+| conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 |
+
+A blank cell is a corner that the row does not take. The design review keeps the crossing runs and the project's
+design targets, where the supply shift misses the target of 0.15 C at ss.
+
+## Use
+
+`make check` comes first. It looks for each command that .ci/run uses, the IHP SG13G2 kit under PDK_ROOT and the
+klayout module in $PYTHON_EXE, and names whatever is missing. The project needs ngspice with XSPICE and d_cosim,
+Icarus Verilog, KLayout with IHP's PCells, OpenROAD-flow-scripts with Yosys and OpenROAD under FLOW_HOME, Python 3
+with pytest, NumPy and the klayout module (and matplotlib for the curves) and the signoff command, which judges
+every row of the specification.
+
+CORNER is tt (the default), ss or ff, the corners locked in signoff/pomtic.limits.toml, or one of the crossing
+corners of benches/crossings.toml (sf, fs, tt_worst_passives, tt_best_passives, ss_best_passives and
+ff_worst_passives). TEMP, for `make sim` and `make pex`, is a temperature from 0 to 70 C and defaults to the
+corner's own. `make sweep` and `make model` run their own temperatures and refuse a TEMP, and `make mc` and
+`make logic` refuse both. Make stops on any other value with a message that names the variable and its valid
+values, before it touches a folder. Each run writes to a folder of its own corner, and of its temperature for sim and pex,
+so a run at another corner keeps the last one.
+
+| Command | Runs | Folder | Time | A line of its output |
+|---|---|---|---|---|
+| `make check` | the tool loop of .ci/run, the kit and the klayout module | none | under 1 s | `check: every tool, the kit and the klayout module are present` |
+| `make` | the d_cosim library of pomtic_ctrl and the core's GDS | build/cosim, build/gds | 2 s | its iverilog and klayout commands |
+| `make sim` | sensor bench, the extracted core with pomtic_ctrl in d_cosim | build/sim/CORNER_TEMP | 5.6 min | `row conversion, met: 0.3205918 LSB (at most 1) at tt temp=27.0` |
+| `make pex` | extraction of the core, then the sensor bench as `make sim` | build/pex/CORNER_TEMP | 2 s and `make sim` | `wrote build/extracted/pomtic_core.spice` |
+| `make sweep` | sweep bench, the extracted core at eight temperatures | build/sweep/CORNER | 3.8 min | `row error_trim, met: 0.0547 C (at most 2) at tt` |
+| `make model` | model bench, the fit and the model's figures with pomtic_ctrl | build/model/CORNER | 3.1 min | `agreement_pct = 0.1158` |
+| `make logic` | logic bench, reset test and the OpenROAD flow of pomtic_ctrl | build/logic | 1.9 min | `row flow_setup, met: 797.5764 ns (at least 0) at tt` |
+| `make layout` | DRC and LVS of the core, then layout/rules.py | build/signoff/pomtic_core | 7 s | `lu_b worst_um = 13.965 limit_um = 20 violations = 0` |
+| `make picture` | redraws doc/pomtic_core_layout.png | none | 3 s | its klayout command |
+| `make mc` | period bench at tt with 200 mismatch samples, JOBS=2 by default | build/mc/tt | about 45 min | `row spread, met: 0.008693267 (at most 0.02) at tt, sigma/mean of 4 samples` |
+| `make crossings` | eight benches at each of the ten crossings of the design review, JOBS=2 by default | build/crossings | about 45 min | `supply ss vdd=1.32: period_108_us=25.255, period_120_us=25.238, period_132_us=25.23, shift_c=0.3401` |
+| `make test` | the measurement tests, then `signoff run` on each configuration in signoff/ | build/signoff, build/logs | 15.0 min on 8 cores | its last line, the verdict |
+
+The times and lines come from runs at tt on commit 3727477 on this machine, one run at a time, except for three
+rows. The time of `make mc` is 200 samples at 27 s each on two cores, from a run of its command with 4 samples
+and -j 1, which printed the line above. `make crossings` was run at one crossing, ss at 1.32 V, with
+`CROSSINGS=ss:vdd=1.32 JOBS=1`, which took 8.8 minutes and printed the line above, and ten crossings on two cores
+take about half of ten such runs. `make test` was not run here, and its time is that of the clean-clone run of .ci/run
+on commit 8a8945b, whose longest parts were the benches of the rows (10.7 minutes) and the fault check
+(4.1 minutes).
+
+`make test` is what .ci/run calls. It runs the measurement tests with `python3 -m pytest -q tests`, measures the
+layout's rules, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
+signoff/pending the verdict is SIGNOFF OPEN.
+
+`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, `vref` the
+reading's sensitivity to the reference and `supply` the reading shift over the supply range. Give each such run
+a folder of its own with `--out`, because signoff sim empties its folder before it reads its arguments.
+`python3 doc/plot.py --run build/signoff/pomtic --mismatch build/mc/tt` redraws the datasheet's curves from a
+whole run and a run of `make mc`.
+
 ## How it works
 
 The period is
@@ -29,10 +102,11 @@ The period is
     T = 2 Ceff (V1 - V2) / I + 2 (tu + tl),   I = vref / (M R)
 
 where Ceff is the capacitance of the timing node, M = 5 is the ratio of the current copies to the resistor
-branch, and tu and tl are the delays of the upper and the lower comparator. The ramp runs on past each
-threshold for one delay before it turns, so each half period holds both. The voltage-to-current converter
-forces vref across a 2 MOhm rppd resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2 falls with
-the threshold. T falls by 0.33 %/K at the typical corner (sweep bench, extracted core).
+branch, and tu and tl are the effective turn-around times at the upper and the lower threshold. Each holds the
+comparator's delay and the rest of the loop, the latch and the switches that steer the current, and the ramp runs
+on past each threshold for that time before it turns, so each half period holds both. The voltage-to-current
+converter forces vref across a 2 MOhm rppd resistor, so I follows only the resistor's 170 ppm/K, while V1 - V2
+falls with the threshold. T falls by 0.33 %/K at the typical corner (sweep bench, extracted core).
 
 The threshold generator is the design's technique. Five ratioed transistors set V1 and V2 from width ratios
 against the bias current. A PMOS source from pbias (P1) feeds the diode N1, whose gate-source voltage is V1. N2,
@@ -135,68 +209,3 @@ the project checks in a script of its own.
 | count | output | 17 | reference cycles over the last conversion, held until the next completes |
 | valid | output | 1 | high for one clk_ref cycle when count is updated |
 | overflow | output | 1 | the last conversion timed out |
-
-## Results
-
-Every figure below comes from `signoff run signoff/pomtic.toml` (the run that `make test` makes) at the corners
-tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). Every bench
-that includes the core simulates the netlist extracted from its layout, and the standard cells of the benches
-are simulated from the kit's extracted layout. The loop bench opens the loop inside the schematic converter and
-takes the converter's wire loads from the extracted core. The model rows come from the real-number model that
-the model bench fits at each corner. Errors are taken after the two-point trim, and the spread is taken before
-it. doc/datasheet.rst gives the same figures with the model's parameters, the reading noise and the curves.
-
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| error_trim, reading error after the trim, 0 to 70 C | at most 2 C | 0.055 C | 0.106 C | 0.156 C | met on the extracted core |
-| error_trim_skin, the same over 30 to 45 C (stretch) | at most 0.5 C | 0.023 C | 0.034 C | 0.156 C | met on the extracted core |
-| supply_shift, reading shift over 1.08 to 1.32 V at 27 C | at most 1.5 C | 0.103 C | 0.340 C | 0.106 C | met on the extracted core |
-| spread, sigma over mean of T at 27 C, 30 samples | at most 2 % | 1.27 % | | | met on the extracted core |
-| power, analog power while converting | at most 7 uW | 2.82 uW | | | met on the extracted core |
-| power_low, the same (stretch) | at most 3 uW | 2.82 uW | | | met on the extracted core |
-| startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us | met on the extracted core |
-| startup_enable, first valid edge after en | at most 50 us | 21.8 us | 31.2 us | 25.6 us | met on the extracted core |
-| bias_startup, self-biased blocks within 1 % | at most 20 us | 8.5 us | 12.6 us | 9.6 us | met on the extracted core |
-| loop_stability, phase margin of the loop | at least 60 degrees | 77.2 | 85.2 | 68.0 | met, with extracted wire loads |
-| conversion_typical and conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 | met on the extracted core |
-| fast_resolution, temperature step of one count, fast setting | at most 1 C | 0.259 C | 0.219 C | 0.320 C | met on the model |
-| fast_conversion, conversion time from the core off | at most 2 ms | 1.376 ms | 1.835 ms | 1.005 ms | met on the model |
-| fine_resolution, the same in the fine setting | at most 0.05 C | 0.0081 C | 0.0069 C | 0.0100 C | met on the model |
-| fine_conversion, the same in the fine setting | at most 200 ms | 41.3 ms | 55.8 ms | 29.6 ms | met on the model |
-| model_agreement, model period against the extracted core at 0 and 70 C | at most 1.5 % | 0.12 % | 0.23 % | 0.54 % | met |
-| logic_bench, failures of the self-checking bench | 0 | 0 | | | met on the RTL with the model |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met on the RTL |
-| flow_setup and flow_hold, routed pomtic_ctrl with a 5 % derate | at least 0 ns | 797.6 ns, 0.106 ns | | | met at the flow's slow and fast corners |
-| flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
-
-A blank cell is a corner that the row does not take. A count is a whole number, so conversion reads anywhere
-between 0 and 1 count on a correct design. The row of the core's own configuration, period_fast_window, holds the
-settled period of the extracted core between 4.9 and 29.7 us and reads 11.0 to 27.3 us over the corners. The
-figures come from a clean-clone run of .ci/run with an empty HOME on commit 8a8945b, which ended SIGNOFF PASS on
-both configurations and took 15.0 minutes on 8 cores against the project's aim of 30 minutes. Its longest parts
-were the benches of the rows (10.7 minutes) and the fault check (4.1 minutes). A 200-sample run of `make mc` on
-commit 1852639, whose circuits and layout are the same (`signoff sim signoff/pomtic.toml period --corner tt
---samples 200`), reads a spread of 1.48 %. doc/design_review.rst keeps it with the crossing runs and the project's
-design targets, where the supply shift misses the target of 0.15 C at ss.
-
-## Use
-
-    make sim CORNER=tt TEMP=27    # whole sensor with pomtic_ctrl in ngspice: prints the period and the count
-    make test                     # measurement tests, then signoff run on each configuration in signoff/, then signoff/pending
-
-`make sweep CORNER=ff` reports the error after the two-point fit at 10 and 60 C over 0 to 70 C, and `make mc`
-runs the period under fixed-seed mismatch at 27 C with 200 samples. `make layout` draws the core and runs DRC,
-LVS and layout/rules.py, `make pex` extracts the core and runs the whole sensor with pomtic_ctrl on it,
-`make crossings` runs the crossing table of the design review, and `make picture` redraws
-doc/pomtic_core_layout.png. `make model CORNER=ss` fits the model at one corner and prints its parameters
-beside its figures, and `make logic` runs the logic bench, the reset test and the OpenROAD flow of pomtic_ctrl.
-`signoff sim signoff/pomtic.toml noise --corner tt` gives the reading-noise estimate of the datasheet, `vref`
-the reading's sensitivity to the reference, `supply` the reading shift over the supply range, and
-`python3 doc/plot.py --run build/signoff/pomtic --mismatch FOLDER` redraws its curves from a whole run and the
-folder of a 200-sample run.
-
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with IHP's PCells, OpenROAD-flow-scripts
-with Yosys and OpenROAD under FLOW_HOME, Python 3 with pytest, NumPy and the klayout module (and matplotlib for the
-curves), the IHP SG13G2 kit under PDK_ROOT and the signoff command, which judges every row of the specification.
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in
-signoff/pending the verdict is SIGNOFF OPEN.
