@@ -74,15 +74,15 @@ meas tran supply_v find v(vdd) at=$&valid_fall_s
 let bits = 0
 let weight = 1
 foreach node b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16
-  meas tran level find v($node) at=$&valid_fall_s
-  let bits = bits + weight * floor(level / supply_v + 0.5)
+  meas tran bit_v find v($node) at=$&valid_fall_s
+  let bits = bits + weight * floor(bit_v / supply_v + 0.5)
   let weight = weight * 2
 end
 let reading_bits = 0
 let weight = 1
 foreach node r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16
-  meas tran level find v($node) at=$&valid_fall_s
-  let reading_bits = reading_bits + weight * floor(level / supply_v + 0.5)
+  meas tran bit_v find v($node) at=$&valid_fall_s
+  let reading_bits = reading_bits + weight * floor(bit_v / supply_v + 0.5)
   let weight = weight * 2
 end
 meas tran alarm_v find v(alarm) at=$&valid_fall_s

@@ -103,7 +103,7 @@ Ports
    * - valid
      - output
      - 1
-     - high for one clk_ref cycle when count is updated
+     - high for one clk_ref cycle when count and reading are updated
    * - overflow
      - output
      - 1
@@ -133,6 +133,130 @@ A conversion raises core_en, waits 64 reference cycles when the core was off, an
 one synchronised rising edge of osc to the 2^k-th edge after it. Both ends pass the same synchroniser, so the
 count is 2^k T fref within one count. The watchdog's timer reaches 2^17 - 1 cycles after a conversion starts,
 and the next clk_ref edge ends the conversion with overflow and valid, 131.072 ms after the start.
+
+Registers
+---------
+
+pomtic_ctrl keeps the two trim counts and the alarm thresholds in registers on clk_ref, and turns each count
+into a temperature. A write takes write_data into the register at address on the rising edge of clk_ref while
+write is high, and read_data shows the register at address without waiting for a clock. Each writable register
+reads back what was written, and address 7 reads zero and ignores writes. The store is volatile, because the
+open kit has no fuse or one-time-programmable cell, so the SoC keeps the trim counts in its own non-volatile
+memory and writes them after every reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Width
+     - Reset
+     - Access
+   * - 0
+     - count, reference cycles of the last conversion
+     - 17
+     - 0
+     - read
+   * - 1
+     - reading, signed, 1/64 C
+     - 16
+     - 0
+     - read
+   * - 2
+     - status
+     - 4
+     - 4, trim error set
+     - read
+   * - 3
+     - trim_low, N10 in the fine setting
+     - 17
+     - 0
+     - read, write
+   * - 4
+     - trim_high, N60 in the fine setting
+     - 17
+     - 0
+     - read, write
+   * - 5
+     - alarm_high, signed, 1/64 C
+     - 16
+     - 4480, 70 C
+     - read, write
+   * - 6
+     - alarm_low, signed, 1/64 C
+     - 16
+     - 4160, 65 C
+     - read, write
+   * - 7
+     - unused
+     -
+     - 0
+     - reads 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status bit
+     - Name
+     - Set while
+   * - 0
+     - reading valid
+     - the reading came from a good trim and lies inside its 16 bits
+   * - 1
+     - overflow
+     - the last conversion timed out
+   * - 2
+     - trim error
+     - N10 - N60 lies outside 3,000 to 12,000, or the last reading saturated
+   * - 3
+     - alarm
+     - the alarm output is high
+
+Reading
+-------
+
+After each conversion a restoring divider computes
+
+::
+
+    reading = 10 + 50 (N - N10) / (N60 - N10)  C
+
+with N the count in the fine setting and 32 times the count in the fast setting. The reading is a signed 16-bit
+word in steps of 1/64 C, rounded to the nearest step, so 40 C reads 2560 (0x0A00) and -5 C reads 65216 (0xFEC0).
+The division takes 23 clk_ref cycles after the conversion's last counted osc edge, and valid then rises with
+count and reading together. The next count starts on the first osc edge after valid, where fine and run are
+taken, so a change of either written at valid acts on the very next conversion. No count starts while the
+divider runs, so a repeated conversion takes one or two periods more than its counted 2^k T.
+
+Counts fall as temperature rises, so a good trim has N60 below N10. From the extracted core's periods at 0 and
+70 C in the model table, N10 - N60 is about 4,900 at ff, 6,300 at tt and 7,600 at ss, and the trim error flag is
+set while it lies outside 3,000 to 12,000. The flag follows the held
+registers at once, so it reads correctly as soon as both trims are written, and it catches unwritten (both zero
+after reset), equal, swapped and near-equal counts. It is also set when a quotient falls outside the 16-bit word,
+beyond about 512 C either way, which saturates the reading, and then stays set until a reading falls inside
+again or a trim is written. While it is set, reading valid and the alarm stay low. A trim written during a
+division restarts it, so a reading always uses the trims held at valid. An overflowed conversion sets the
+overflow flag and leaves reading, reading valid and the alarm as they were.
+
+Trim procedure
+--------------
+
+1. At production test, hold the die at 10 C, set fine and run, and keep a count as N10. Repeat at 60 C for N60.
+   Each count carries the noise of one fine-setting reading (see Reading noise) into the trim.
+2. Store N10 and N60 in the SoC's non-volatile memory.
+3. After every reset, write N10 to trim_low and N60 to trim_high, and the alarm thresholds if other than their
+   reset values. Status then reads trim error low.
+4. Set run, and take reading at each valid.
+
+Alarm
+-----
+
+The alarm rises when a valid reading reaches alarm_high and falls when a valid reading drops to alarm_low, and
+holds between the two, so alarm_high - alarm_low is its hysteresis, 5 C at reset. A trim error holds it low.
+For die protection the SoC keeps run high in the fast setting. A conversion then ends every 2^6 + 1 or 2
+periods, within the fast setting's conversion time from the core off in the results, so a die that heats at 10
+K/s moves at most 0.014 C between readings at tt and 0.018 C at ss, well inside one fast step. The hysteresis should
+exceed several times the fast setting's reading noise, so that noise cannot toggle the alarm near a threshold.
 
 Operating conditions
 --------------------
