@@ -437,8 +437,8 @@ between them is the next step.
 
 The sensor bench with the register port first hung in ngspice at the first read that set a bit of read_data
 above the count, with its Verilog thread waiting and the d_cosim step spinning. The wrapper had one output port
-of 38 bits, and the Icarus shim of d_cosim keeps each port's bits in a 32-bit word, so a change above bit 31
-never cleared from its loop. The wrapper now has two output ports of 20 and 18 bits, which d_cosim joins into
+of 38 bits, and the Icarus shim of d_cosim walks a port's changed bits down from a 32-bit mask of its top bit,
+so on a wider port some changed bits are never reached and the walk never ends. The wrapper now has two output ports of 20 and 18 bits, which d_cosim joins into
 the deck's one output vector, and the bench runs at tt in 5.8 minutes.
 
 Layout
