@@ -321,9 +321,9 @@ two noise limits are half of the fast and fine figures at ss in the reading-nois
    * - Movement over the 1.08 to 1.32 V supply
      - 0.79 mV, a rejection of 49.6 dB
    * - Noise averaged over a fast conversion of 64 periods (1.2 ms at tt), rms
-     - 57 uV
+     - 73 uV
    * - Noise averaged over a fine conversion of 2048 periods (38 ms at tt), rms
-     - 41 uV
+     - 46 uV
 
 Results
 -------
@@ -535,44 +535,97 @@ extracted core at 0 and 70 C within 0.90 % at tt.
 Reading noise
 -------------
 
-The reading noise is an estimate from ngspice's small-signal noise analysis (.noise) on the schematic blocks,
-because ngspice has no periodic noise analysis and its devices make no noise in a transient. Small probe decks,
-which are not kept in the project, showed that rppd (4kTR within 0.01 %), both MOS models (white and flicker)
-and the series resistance of cap_cmim make noise in .noise. The threshold generator on its bias, loaded as in
-the core, and each comparator at its trip point give the noise at each threshold crossing, weighted by the
-comparator's own response, whose -3 dB point lies near 300 kHz at tt. Noise above 1 kHz is taken as white and independent from period to period. The timing
-capacitor is never reset, so crossing errors add up as a random walk, and the white part of the relative count
-error falls as the square root of the number of periods counted. Flicker noise from 10 Hz to 1 kHz moves every
-period of a conversion alike and is carried without averaging, which makes the fine-setting figure an upper
-estimate. The noise of the charge current and of the latch is not included. The figures come from
-``signoff sim signoff/pomtic.toml noise`` at each corner, on the extracted core for the period and the slopes.
+The reading noise is an estimate, because ngspice has no periodic noise analysis and its devices make no noise
+in a transient. The noise bench runs ngspice's small-signal noise analysis (.noise) on the schematic threshold
+generator, comparators and voltage-to-current converter at their operating points in the core. Each device's
+white and flicker density, referred to the shift of its threshold crossing or to the relative change of its ramp
+current, is weighted by the window of a conversion of N = 2^k periods T, sin^2(pi f N T) / sin^2(pi f T), which
+is N^2 sinc^2(f N T) below the oscillation frequency, from 0.1 Hz upwards, for readings ten seconds apart. The
+parts are summed in power and turned into C with the period, ramp slopes and temperature coefficient of the
+extracted core at the same corner and temperature. The bias block's noise reaches both the crossings and the
+current and is taken as independent in each, and the latch's noise is not included. The figures come from
+``signoff sim signoff/pomtic.toml noise`` at each corner on commit NOISE_COMMIT, and the steps from the results.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Effective resolution, rms
      - tt
      - ss
      - ff
-   * - White period jitter, rms
-     - 25.5 ns
-     - 29.8 ns
-     - 22.2 ns
-   * - Flicker period error, rms
-     - 3.25 ns
-     - 3.84 ns
-     - 2.79 ns
-   * - Reading noise, fast setting, rms
-     - 0.075 C
-     - 0.072 C
-     - 0.083 C
-   * - Reading noise, fine setting, rms
-     - 0.054 C
-     - 0.052 C
-     - 0.060 C
+   * - Fast setting, reading noise
+     - 0.093 C
+     - 0.092 C
+     - 0.102 C
+   * - Fast setting, step of one count
+     - 0.259 C
+     - 0.219 C
+     - 0.320 C
+   * - Fine setting, reading noise
+     - 0.059 C
+     - 0.058 C
+     - 0.065 C
+   * - Fine setting, step of one count
+     - 0.0081 C
+     - 0.0069 C
+     - 0.0100 C
+   * - Fine setting, flicker part of the noise
+     - 0.058 C
+     - 0.057 C
+     - 0.064 C
 
-In the fast setting the noise lies well inside one count. In the fine setting it is several counts, and flicker
-noise dominates it.
+In the fast setting the noise lies inside one step. In the fine setting it is about seven steps, almost all
+flicker, so the fine setting resolves about 0.06 C, not its step. The white part falls as the square root of the
+periods counted, and the flicker part hardly at all. Each source at tt is below, as the rms shift of a threshold
+crossing over the conversion, where 1 uV moves the reading by 0.0028 C, or as the rms relative change of the
+period, where 1 ppm moves it by 0.0003 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source at tt
+     - Fast, flicker
+     - Fast, white
+     - Fine, flicker
+     - Fine, white
+   * - Upper comparator
+     - 15.9 uV
+     - 12.9 uV
+     - 12.0 uV
+     - 2.27 uV
+   * - Lower comparator
+     - 15.9 uV
+     - 9.51 uV
+     - 12.0 uV
+     - 1.68 uV
+   * - Threshold generator
+     - 7.24 uV
+     - 5.59 uV
+     - 5.42 uV
+     - 0.99 uV
+   * - Bias, at the crossings
+     - 6.25 uV
+     - 6.74 uV
+     - 4.70 uV
+     - 1.19 uV
+   * - Current copies
+     - 99.9 ppm
+     - 49.9 ppm
+     - 75.6 ppm
+     - 8.80 ppm
+   * - Converter amplifier
+     - 61.8 ppm
+     - 20.6 ppm
+     - 46.8 ppm
+     - 3.62 ppm
+   * - Resistor R
+     - 0.99 ppm
+     - 8.44 ppm
+     - 0.74 ppm
+     - 1.49 ppm
+
+Each comparator is the largest single source, about 0.05 C in the fast setting, followed by the current
+copies. Noise below 0.1 Hz moves readings ten seconds apart alike and is not part of this estimate.
 
 Logic
 -----

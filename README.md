@@ -4,8 +4,10 @@ Pomtic is an on-die temperature sensor IP for IHP SG13G2. A relaxation oscillato
 timing capacitor between two thresholds, V1 and V2, that are fixed fractions of the NMOS threshold voltage, so
 its period falls as the threshold falls with temperature. A period counter in the 1 MHz reference-clock domain
 reads it in a fast setting (64 periods) for die protection or a fine setting (2048 periods) for skin
-temperature, and a two-point trim at 10 and 60 C maps the count to temperature. The analog part runs from 1.08
-to 1.32 V over 0 to 70 C and takes a 0.5 V reference from the SoC.
+temperature. The two trim counts, taken at 10 and 60 C by production test, are written into pomtic_ctrl's
+registers after every reset, and it turns each count into a reading in 1/64 C and raises an over-temperature
+alarm with hysteresis. The analog part runs from 1.08 to 1.32 V over 0 to 70 C and takes a 0.5 V reference from
+the SoC.
 
 ```
            en                        vref
@@ -139,7 +141,9 @@ from 0 V to V1.
 pomtic_ctrl raises core_en, waits 64 reference cycles when the core was off, synchronises osc through two
 flip-flops and counts reference cycles from one synchronised rising edge to the 2^k-th edge after it. A
 watchdog timer reaches 2^17 - 1 cycles after a conversion starts, and the next clk_ref edge ends the conversion
-with overflow set and valid pulsed.
+with overflow set and valid pulsed. After each count a restoring divider computes the reading 10 + 50 (N - N10) / (N60 - N10) C,
+with N the count scaled to the fine setting, and valid rises with it. The next count starts on the first osc edge
+after valid, where fine and run are taken.
 
 ## Views
 
@@ -207,5 +211,12 @@ the project checks in a script of its own.
 | osc | input | 1 | core output, asynchronous |
 | core_en | output | 1 | drives en |
 | count | output | 17 | reference cycles over the last conversion, held until the next completes |
-| valid | output | 1 | high for one clk_ref cycle when count is updated |
+| valid | output | 1 | high for one clk_ref cycle when count and reading are updated |
 | overflow | output | 1 | the last conversion timed out |
+| write | input | 1 | writes write_data to the register at address on the next rising edge of clk_ref |
+| address | input | 3 | register address, for reads and writes |
+| write_data | input | 17 | data to write |
+| read_data | output | 17 | the register at address, without a clock |
+| alarm | output | 1 | over-temperature alarm |
+
+The datasheet gives the register map, the reading's format, the trim procedure and the alarm's behaviour.
