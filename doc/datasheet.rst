@@ -87,7 +87,8 @@ Ports
    * - fine
      - input
      - 1
-     - 0 for the fast setting, 1 for the fine setting, sampled at each conversion start. Synchronous to clk_ref
+     - 0 for the fast setting, 1 for the fine setting, taken at the osc edge that starts each count.
+       Synchronous to clk_ref
    * - osc
      - input
      - 1

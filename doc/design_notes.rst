@@ -435,11 +435,11 @@ bench, ``signoff sim signoff/pomtic.toml flow --corner tt``, on commit 55b14cf).
 the rounding sum and the subtraction of the count from N10 each remain a separate adder, and sharing one adder
 between them is the next step.
 
-The sensor bench with the register port first hung in ngspice at the first read that set a bit of read_data
-above the count, with its Verilog thread waiting and the d_cosim step spinning. The wrapper had one output port
-of 38 bits, and the Icarus shim of d_cosim walks a port's changed bits down from a 32-bit mask of its top bit,
-so on a wider port some changed bits are never reached and the walk never ends. The wrapper now has two output ports of 20 and 18 bits, which d_cosim joins into
-the deck's one output vector, and the bench runs at tt in 5.8 minutes.
+The sensor bench with the register port first hung in ngspice at the first read that set a high bit of
+read_data, with its Verilog thread waiting and the d_cosim step spinning. The wrapper had one output port of 38
+bits, and the Icarus shim of d_cosim walks a port's changed bits down from a 32-bit mask of its top bit, so on a
+wider port some changed bits are never reached and the walk never ends. The wrapper now has two output ports of
+20 and 18 bits, which d_cosim joins into the deck's one output vector, and the bench runs at tt in 5.8 minutes.
 
 Layout
 ------

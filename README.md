@@ -207,7 +207,7 @@ the project checks in a script of its own.
 | clk_ref | input | 1 | 1 MHz reference clock |
 | rst_n | input | 1 | reset, asserted low asynchronously, released on clk_ref |
 | run | input | 1 | conversions repeat while high; when low, a counting conversion completes, one that has not started counting is abandoned, and the core is turned off |
-| fine | input | 1 | 0 for 2^K_FAST periods (K_FAST = 6), 1 for 2^K_FINE (K_FINE = 11), sampled at each conversion start |
+| fine | input | 1 | 0 for 2^K_FAST periods (K_FAST = 6), 1 for 2^K_FINE (K_FINE = 11), taken at the osc edge that starts each count |
 | osc | input | 1 | core output, asynchronous |
 | core_en | output | 1 | drives en |
 | count | output | 17 | reference cycles over the last conversion, held until the next completes |
