@@ -34,6 +34,8 @@ export POST_CTS_TCL = $(POMTIC_FLOW)/post_cts.tcl
 export CTS_CLUSTER_SIZE = 8
 # at 100 the root buffer drove 16 leaf buffers
 export CTS_BUF_DISTANCE = 50
+# the 1 us clock needs no strong tree, and the inferred buf_8 and buf_16 took two thirds of the buffer area
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 export FASTROUTE_TCL = $(POMTIC_FLOW)/fastroute.tcl
 # fillers without decap cells, since the flow places them after detailed routing
