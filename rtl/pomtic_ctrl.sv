@@ -37,13 +37,14 @@ module pomtic_ctrl #(
   localparam int MAGNITUDE_WIDTH = 18;
   // 25 times the magnitude, which the division shifts up by 8 for 6400 = 2 * SCALE
   localparam int PRODUCT_WIDTH = MAGNITUDE_WIDTH + 5;
+  // one adder serves the timer, the numerator, the division and the rounding, and it holds N10 - N with its sign
+  localparam int ADDER_WIDTH = N_WIDTH + 1;
   localparam int HELD_WIDTH = DIVISOR_WIDTH + QUOTIENT_WIDTH;
-  // the load, the carry that completes the magnitude, two steps that multiply by 5, then a quotient bit above
-  // the register, which marks a quotient too wide, and the quotient bits
+  // the load, the magnitude, two steps that multiply by 5, then a quotient bit above the register, which marks
+  // a quotient too wide, and the quotient bits
   localparam int FIRST_BIT = 4;
   localparam int LAST_STEP = FIRST_BIT + QUOTIENT_WIDTH + 1;
   localparam int STEP_WIDTH = $clog2(LAST_STEP + 1);
-  localparam int SUM_WIDTH = QUOTIENT_WIDTH + 2;
 
   localparam logic [2:0] COUNT = 3'd0, READING = 3'd1, STATUS = 3'd2, TRIM_LOW = 3'd3, TRIM_HIGH = 3'd4,
       ALARM_HIGH = 3'd5, ALARM_LOW = 3'd6;
@@ -59,9 +60,7 @@ module pomtic_ctrl #(
   state_t state;
   logic [1:0] reset_sync;
   logic [2:0] osc_sync;
-  logic [WIDTH-1:0] timer;
   logic [WIDTH-1:0] cycles;
-  logic [K_FINE:0] periods;
   logic fine_held;
 
   logic [WIDTH-1:0] trim_low;
@@ -73,44 +72,59 @@ module pomtic_ctrl #(
   logic alarm_held;
   logic saturated;
 
+  // the division's remainder and quotient, which count the osc periods and the timer outside the division
+  logic [HELD_WIDTH-1:0] held;
   logic [STEP_WIDTH-1:0] step;
-  logic [DIVISOR_WIDTH-1:0] remainder;
-  logic [QUOTIENT_WIDTH-1:0] quotient;
+  logic negative;
   logic quotient_over;
+
+  wire [DIVISOR_WIDTH-1:0] remainder = held[HELD_WIDTH-1:QUOTIENT_WIDTH];
+  wire [QUOTIENT_WIDTH-1:0] quotient = held[QUOTIENT_WIDTH-1:0];
+  wire [WIDTH-1:0] timer = held[WIDTH-1:0];
+  wire [K_FINE:0] periods = held[QUOTIENT_WIDTH+:K_FINE+1];
 
   wire reset_n = reset_sync[1];
   wire osc_rise = osc_sync[1] & ~osc_sync[2];
   wire timeout = &timer;
   wire [K_FINE:0] target = fine_held ? (K_FINE + 1)'(1) << K_FINE : (K_FINE + 1)'(1) << K_FAST;
 
-  // numerator and divisor from the held count and the trims
+  // the count scaled to the fine setting, and the divisor from the held trims
   wire [N_WIDTH-1:0] n = fine_held ? N_WIDTH'(cycles) : N_WIDTH'(cycles) << FAST_SHIFT;
-  wire signed [N_WIDTH:0] below = $signed({1'b0, N_WIDTH'(trim_low)}) - $signed({1'b0, n});
-  wire negative = below[N_WIDTH];
-  // the magnitude less one where negative, and the carry adds the one
-  wire [N_WIDTH:0] complement = negative ? ~below : below;
-  wire wide = |complement[N_WIDTH:MAGNITUDE_WIDTH];
   wire signed [WIDTH+1:0] span = $signed({2'b0, trim_low}) - $signed({2'b0, trim_high});
   wire span_good = span >= SPAN_MIN && span <= SPAN_MAX;
   wire [DIVISOR_WIDTH-1:0] divisor = span[DIVISOR_WIDTH-1:0];
 
-  // remainder and quotient hold the magnitude and its multiples of 5 before the division, and then the
-  // numerator 6400 times the magnitude, whose low bits shift out as the quotient bits shift in
-  wire [HELD_WIDTH-1:0] held = {remainder, quotient};
-  wire carrying = step == STEP_WIDTH'(1);
-  wire [PRODUCT_WIDTH-1:0] addend = carrying ? '0 : held[PRODUCT_WIDTH-1:0] << 2;
-  wire [PRODUCT_WIDTH-1:0] product = held[PRODUCT_WIDTH-1:0] + addend + PRODUCT_WIDTH'(carrying && negative);
-  wire [DIVISOR_WIDTH:0] partial = {remainder, quotient[QUOTIENT_WIDTH-1]};
-  wire [DIVISOR_WIDTH+1:0] difference = {1'b0, partial} - {2'b0, divisor};
-  wire fits = !difference[DIVISOR_WIDTH+1];
+  wire dividing = state == DIVIDE;
   wire last_step = step == STEP_WIDTH'(LAST_STEP);
+  wire [DIVISOR_WIDTH:0] partial = {remainder, quotient[QUOTIENT_WIDTH-1]};
 
+  // the timer, then in the division N10 - N, its magnitude, two multiplications by 5, the quotient bits, and
   // 640 plus or minus the quotient rounded half up, with the rounding bit as the carry
-  wire [SUM_WIDTH-1:0] half = SUM_WIDTH'(quotient[QUOTIENT_WIDTH-1:1]);
-  wire signed [SUM_WIDTH-1:0] sum = SUM_WIDTH'(OFFSET) + (negative ? ~half : half)
-                                    + SUM_WIDTH'(negative ^ quotient[0]);
-  wire too_high = !negative && (quotient_over || sum > SUM_WIDTH'(2 ** (READING_WIDTH - 1) - 1));
-  wire too_low = negative && (quotient_over || sum < -SUM_WIDTH'(2 ** (READING_WIDTH - 1)));
+  wire loading = step == '0;
+  wire completing = step == STEP_WIDTH'(1);
+  wire multiplying = step < STEP_WIDTH'(FIRST_BIT);
+  wire [ADDER_WIDTH-1:0] product = held[ADDER_WIDTH-1:0];
+  wire [ADDER_WIDTH-1:0] augend = !dividing ? ADDER_WIDTH'(timer)
+                                : loading ? ADDER_WIDTH'(trim_low)
+                                : completing ? '0
+                                : multiplying ? product
+                                : !last_step ? ADDER_WIDTH'(partial)
+                                : ADDER_WIDTH'(OFFSET);
+  wire [ADDER_WIDTH-1:0] addend = !dividing ? '0
+                                : loading ? ADDER_WIDTH'(n)
+                                : completing ? product
+                                : multiplying ? product << 2
+                                : !last_step ? ADDER_WIDTH'(divisor)
+                                : ADDER_WIDTH'(quotient[QUOTIENT_WIDTH-1:1]);
+  // the addend is inverted for a subtraction and for a negative N10 - N
+  wire invert = dividing && (loading || (completing || last_step ? negative : !multiplying));
+  wire carry = !dividing || (last_step ? negative ^ quotient[0] : invert);
+  wire [ADDER_WIDTH-1:0] total = augend + (addend ^ {ADDER_WIDTH{invert}}) + ADDER_WIDTH'(carry);
+  wire signed [ADDER_WIDTH-1:0] sum = total;
+  wire fits = !total[ADDER_WIDTH-1];
+
+  wire too_high = !negative && (quotient_over || sum > ADDER_WIDTH'(2 ** (READING_WIDTH - 1) - 1));
+  wire too_low = negative && (quotient_over || sum < -ADDER_WIDTH'(2 ** (READING_WIDTH - 1)));
   wire signed [READING_WIDTH-1:0] result = too_high ? {1'b0, {(READING_WIDTH - 1){1'b1}}}
                                          : too_low ? {1'b1, {(READING_WIDTH - 1){1'b0}}}
                                          : sum[READING_WIDTH-1:0];
@@ -163,9 +177,7 @@ module pomtic_ctrl #(
     if (!reset_n) begin
       state <= IDLE;
       core_en <= 1'b0;
-      timer <= '0;
       cycles <= '0;
-      periods <= '0;
       fine_held <= 1'b0;
       count <= '0;
       valid <= 1'b0;
@@ -174,13 +186,13 @@ module pomtic_ctrl #(
       reading_valid <= 1'b0;
       alarm_held <= 1'b0;
       saturated <= 1'b0;
+      held <= '0;
       step <= '0;
-      remainder <= '0;
-      quotient <= '0;
+      negative <= 1'b0;
       quotient_over <= 1'b0;
     end else begin
       valid <= 1'b0;
-      timer <= timeout ? timer : timer + 1'b1;
+      if (!dividing && !timeout) held[WIDTH-1:0] <= total[WIDTH-1:0];
       if (trim_write) saturated <= 1'b0;
       // a reading taken with a trim error is never valid, and a bad trim written later drops it
       if (trim_error) begin
@@ -192,7 +204,7 @@ module pomtic_ctrl #(
           if (run) begin
             state <= SETTLE;
             core_en <= 1'b1;
-            timer <= '0;
+            held[WIDTH-1:0] <= '0;
           end
 
         SETTLE:
@@ -209,7 +221,7 @@ module pomtic_ctrl #(
             state <= IDLE;
             core_en <= 1'b0;
           end else if (timeout) begin
-            timer <= '0;
+            held[WIDTH-1:0] <= '0;
             count <= '1;
             valid <= 1'b1;
             overflow <= 1'b1;
@@ -217,7 +229,7 @@ module pomtic_ctrl #(
             state <= MEASURE;
             fine_held <= fine;
             cycles <= '0;
-            periods <= '0;
+            held[QUOTIENT_WIDTH+:K_FINE+1] <= '0;
           end
 
         MEASURE: begin
@@ -226,7 +238,7 @@ module pomtic_ctrl #(
             if (!run) state <= IDLE;
             else state <= ARM;
             core_en <= run;
-            timer <= '0;
+            held[WIDTH-1:0] <= '0;
             count <= '1;
             valid <= 1'b1;
             overflow <= 1'b1;
@@ -235,7 +247,7 @@ module pomtic_ctrl #(
             core_en <= run;
             step <= '0;
           end else if (osc_rise) begin
-            periods <= periods + 1'b1;
+            held[QUOTIENT_WIDTH+:K_FINE+1] <= periods + 1'b1;
           end
         end
 
@@ -246,23 +258,28 @@ module pomtic_ctrl #(
           if (trim_write) begin
             step <= '0;
           end else if (step == '0) begin
-            {remainder, quotient} <= HELD_WIDTH'(complement[PRODUCT_WIDTH-1:0]);
+            // N10 - N with its sign
+            held <= HELD_WIDTH'(total);
+            negative <= total[ADDER_WIDTH-1];
+          end else if (step == STEP_WIDTH'(1)) begin
+            held <= HELD_WIDTH'(total);
+            quotient_over <= |total[ADDER_WIDTH-1:MAGNITUDE_WIDTH];
           end else if (step < STEP_WIDTH'(FIRST_BIT - 1)) begin
-            {remainder, quotient} <= HELD_WIDTH'(product);
+            held <= HELD_WIDTH'(total);
           end else if (step == STEP_WIDTH'(FIRST_BIT - 1)) begin
             // 6400 times the magnitude, shifted down one bit for the bit above the register
-            {remainder, quotient} <= HELD_WIDTH'({product, 7'b0});
+            held <= HELD_WIDTH'({total[PRODUCT_WIDTH-1:0], 7'b0});
           end else if (!last_step) begin
-            if (step == STEP_WIDTH'(FIRST_BIT)) quotient_over <= wide || fits;
-            remainder <= fits ? difference[DIVISOR_WIDTH-1:0] : partial[DIVISOR_WIDTH-1:0];
-            quotient <= {quotient[QUOTIENT_WIDTH-2:0], fits};
+            if (step == STEP_WIDTH'(FIRST_BIT)) quotient_over <= quotient_over || fits;
+            held <= {fits ? total[DIVISOR_WIDTH-1:0] : partial[DIVISOR_WIDTH-1:0], quotient[QUOTIENT_WIDTH-2:0],
+                     fits};
           end else begin
             if (run && core_en) state <= ARM;
             else begin
               state <= IDLE;
               core_en <= 1'b0;
             end
-            timer <= '0;
+            held[WIDTH-1:0] <= '0;
             count <= cycles;
             valid <= 1'b1;
             overflow <= 1'b0;
