@@ -37,9 +37,14 @@ module pomtic_ctrl #(
   localparam int MAGNITUDE_WIDTH = 18;
   // 25 times the magnitude, which the division shifts up by 8 for 6400 = 2 * SCALE
   localparam int PRODUCT_WIDTH = MAGNITUDE_WIDTH + 5;
-  // one adder serves the timer, the numerator, the division and the rounding, and it holds N10 - N with its sign
-  localparam int ADDER_WIDTH = N_WIDTH + 1;
   localparam int HELD_WIDTH = DIVISOR_WIDTH + QUOTIENT_WIDTH;
+  // one adder serves the timer, the numerator, the division and the rounding, on the top bits of the held
+  // registers, where the product ends 7 bits up and a partial remainder starts, and one bit more for the sign
+  localparam int WINDOW_WIDTH = PRODUCT_WIDTH + 1;
+  localparam int WINDOW_LOW = HELD_WIDTH - WINDOW_WIDTH;
+  localparam int ADDER_WIDTH = WINDOW_WIDTH + 1;
+  localparam int PARTIAL_LOW = QUOTIENT_WIDTH - 1 - WINDOW_LOW;
+  localparam int TIMER_LOW = WINDOW_WIDTH - WIDTH;
   // the load, the magnitude, two steps that multiply by 5, then a quotient bit above the register, which marks
   // a quotient too wide, and the quotient bits
   localparam int FIRST_BIT = 4;
@@ -80,8 +85,9 @@ module pomtic_ctrl #(
 
   wire [DIVISOR_WIDTH-1:0] remainder = held[HELD_WIDTH-1:QUOTIENT_WIDTH];
   wire [QUOTIENT_WIDTH-1:0] quotient = held[QUOTIENT_WIDTH-1:0];
-  wire [WIDTH-1:0] timer = held[WIDTH-1:0];
-  wire [K_FINE:0] periods = held[QUOTIENT_WIDTH+:K_FINE+1];
+  wire [WINDOW_WIDTH-1:0] window = held[HELD_WIDTH-1:WINDOW_LOW];
+  wire [WIDTH-1:0] timer = held[HELD_WIDTH-1-:WIDTH];
+  wire [K_FINE:0] periods = held[HELD_WIDTH-1-WIDTH-:K_FINE+1];
 
   wire reset_n = reset_sync[1];
   wire osc_rise = osc_sync[1] & ~osc_sync[2];
@@ -103,24 +109,23 @@ module pomtic_ctrl #(
   wire loading = step == '0;
   wire completing = step == STEP_WIDTH'(1);
   wire multiplying = step < STEP_WIDTH'(FIRST_BIT);
-  wire [ADDER_WIDTH-1:0] product = held[ADDER_WIDTH-1:0];
-  wire [ADDER_WIDTH-1:0] augend = !dividing ? ADDER_WIDTH'(timer)
+  wire [ADDER_WIDTH-1:0] augend = !dividing ? ADDER_WIDTH'(window)
                                 : loading ? ADDER_WIDTH'(trim_low)
                                 : completing ? '0
-                                : multiplying ? product
-                                : !last_step ? ADDER_WIDTH'(partial)
+                                : !last_step ? ADDER_WIDTH'(window)
                                 : ADDER_WIDTH'(OFFSET);
-  wire [ADDER_WIDTH-1:0] addend = !dividing ? '0
+  wire [ADDER_WIDTH-1:0] addend = !dividing ? ADDER_WIDTH'(1) << TIMER_LOW
                                 : loading ? ADDER_WIDTH'(n)
-                                : completing ? product
-                                : multiplying ? product << 2
-                                : !last_step ? ADDER_WIDTH'(divisor)
+                                : completing ? ADDER_WIDTH'(window)
+                                : multiplying ? ADDER_WIDTH'(window) << 2
+                                : !last_step ? ADDER_WIDTH'(divisor) << PARTIAL_LOW
                                 : ADDER_WIDTH'(quotient[QUOTIENT_WIDTH-1:1]);
   // the addend is inverted for a subtraction and for a negative N10 - N
   wire invert = dividing && (loading || (completing || last_step ? negative : !multiplying));
-  wire carry = !dividing || (last_step ? negative ^ quotient[0] : invert);
+  wire carry = dividing && (last_step ? negative ^ quotient[0] : invert);
   wire [ADDER_WIDTH-1:0] total = augend + (addend ^ {ADDER_WIDTH{invert}}) + ADDER_WIDTH'(carry);
   wire signed [ADDER_WIDTH-1:0] sum = total;
+  // a subtraction of the divisor leaves the window's bits below the partial remainder as they were
   wire fits = !total[ADDER_WIDTH-1];
 
   wire too_high = !negative && (quotient_over || sum > ADDER_WIDTH'(2 ** (READING_WIDTH - 1) - 1));
@@ -192,7 +197,7 @@ module pomtic_ctrl #(
       quotient_over <= 1'b0;
     end else begin
       valid <= 1'b0;
-      if (!dividing && !timeout) held[WIDTH-1:0] <= total[WIDTH-1:0];
+      if (!dividing && !timeout) held[HELD_WIDTH-1-:WIDTH] <= total[WINDOW_WIDTH-1-:WIDTH];
       if (trim_write) saturated <= 1'b0;
       // a reading taken with a trim error is never valid, and a bad trim written later drops it
       if (trim_error) begin
@@ -204,7 +209,7 @@ module pomtic_ctrl #(
           if (run) begin
             state <= SETTLE;
             core_en <= 1'b1;
-            held[WIDTH-1:0] <= '0;
+            held[HELD_WIDTH-1-:WIDTH] <= '0;
           end
 
         SETTLE:
@@ -221,7 +226,7 @@ module pomtic_ctrl #(
             state <= IDLE;
             core_en <= 1'b0;
           end else if (timeout) begin
-            held[WIDTH-1:0] <= '0;
+            held[HELD_WIDTH-1-:WIDTH] <= '0;
             count <= '1;
             valid <= 1'b1;
             overflow <= 1'b1;
@@ -229,7 +234,7 @@ module pomtic_ctrl #(
             state <= MEASURE;
             fine_held <= fine;
             cycles <= '0;
-            held[QUOTIENT_WIDTH+:K_FINE+1] <= '0;
+            held[HELD_WIDTH-1-WIDTH-:K_FINE+1] <= '0;
           end
 
         MEASURE: begin
@@ -238,7 +243,7 @@ module pomtic_ctrl #(
             if (!run) state <= IDLE;
             else state <= ARM;
             core_en <= run;
-            held[WIDTH-1:0] <= '0;
+            held[HELD_WIDTH-1-:WIDTH] <= '0;
             count <= '1;
             valid <= 1'b1;
             overflow <= 1'b1;
@@ -247,7 +252,7 @@ module pomtic_ctrl #(
             core_en <= run;
             step <= '0;
           end else if (osc_rise) begin
-            held[QUOTIENT_WIDTH+:K_FINE+1] <= periods + 1'b1;
+            held[HELD_WIDTH-1-WIDTH-:K_FINE+1] <= periods + 1'b1;
           end
         end
 
@@ -257,29 +262,23 @@ module pomtic_ctrl #(
           step <= step + 1'b1;
           if (trim_write) begin
             step <= '0;
-          end else if (step == '0) begin
-            // N10 - N with its sign
-            held <= HELD_WIDTH'(total);
-            negative <= total[ADDER_WIDTH-1];
-          end else if (step == STEP_WIDTH'(1)) begin
-            held <= HELD_WIDTH'(total);
-            quotient_over <= |total[ADDER_WIDTH-1:MAGNITUDE_WIDTH];
-          end else if (step < STEP_WIDTH'(FIRST_BIT - 1)) begin
-            held <= HELD_WIDTH'(total);
-          end else if (step == STEP_WIDTH'(FIRST_BIT - 1)) begin
-            // 6400 times the magnitude, shifted down one bit for the bit above the register
-            held <= HELD_WIDTH'({total[PRODUCT_WIDTH-1:0], 7'b0});
+          end else if (multiplying) begin
+            // N10 - N with its sign, its magnitude, and 5 and 25 times it, which leaves 6400 times the magnitude
+            // shifted down one bit for the bit above the register
+            held <= {total[WINDOW_WIDTH-1:0], WINDOW_LOW'(0)};
+            if (loading) negative <= total[ADDER_WIDTH-1];
+            if (completing) quotient_over <= |total[WINDOW_WIDTH-1:MAGNITUDE_WIDTH];
           end else if (!last_step) begin
             if (step == STEP_WIDTH'(FIRST_BIT)) quotient_over <= quotient_over || fits;
-            held <= {fits ? total[DIVISOR_WIDTH-1:0] : partial[DIVISOR_WIDTH-1:0], quotient[QUOTIENT_WIDTH-2:0],
-                     fits};
+            held <= {fits ? total[PARTIAL_LOW+:DIVISOR_WIDTH] : partial[DIVISOR_WIDTH-1:0],
+                     quotient[QUOTIENT_WIDTH-2:0], fits};
           end else begin
             if (run && core_en) state <= ARM;
             else begin
               state <= IDLE;
               core_en <= 1'b0;
             end
-            held[WIDTH-1:0] <= '0;
+            held[HELD_WIDTH-1-:WIDTH] <= '0;
             count <= cycles;
             valid <= 1'b1;
             overflow <= 1'b0;
