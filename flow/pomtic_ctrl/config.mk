@@ -12,6 +12,8 @@ export SYNTH_HDL_FRONTEND = slang
 # the clock is 1 MHz, so synthesis maps for area, with ripple-carry adders in place of the flow's Kogge-Stone
 export ABC_AREA = 1
 export SYNTH_OPERATIONS_ARGS = -extra-map $(POMTIC_FLOW)/lcu_ripple.v
+# the ports are timed against 200 ns budgets, so they need no buffer of their own
+export DONT_BUFFER_PORTS = 1
 
 # corners
 export CORNERS = slow fast
@@ -35,7 +37,7 @@ export CTS_CLUSTER_SIZE = 8
 # at 100 the root buffer drove 16 leaf buffers
 export CTS_BUF_DISTANCE = 50
 # the 1 us clock needs no strong tree, and the inferred buf_8 and buf_16 took two thirds of the buffer area
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_2
 
 export FASTROUTE_TCL = $(POMTIC_FLOW)/fastroute.tcl
 # fillers without decap cells, since the flow places them after detailed routing
