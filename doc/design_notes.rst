@@ -424,16 +424,20 @@ alarm are gated by it, and both are cleared while it is set, so a bad trim writt
 reading marked valid.
 
 The first routed grown controller held 35,185 um2 of cells against a budget of 18,000 to 22,000 um2 (flow
-bench). The flow maps for speed with Kogge-Stone adders, and the numerator was a constant multiplier by 6400 on
-a 22-bit magnitude, with a 17-way bit select feeding the divider and a separate 18-bit comparison for a wide
-quotient. The flow now maps for area with ripple-carry adders. The numerator is formed in the quotient and
-remainder registers, which the division uses in any case: the magnitude is loaded as its ones' complement, a
-carry completes it, two steps multiply it by 5 each, and the product is loaded 7 bits up, so that the first
-quotient bit lies above the register and marks a wide quotient. The division now takes 23 cycles instead of
-19. This leaves 26,779 um2 of cells with 199 flip-flops in the routed block, still over the budget (flow
-bench, ``signoff sim signoff/pomtic.toml flow --corner tt``, on commit 55b14cf). The alarm's two comparisons,
-the rounding sum and the subtraction of the count from N10 each remain a separate adder, and sharing one adder
-between them is the next step.
+bench). The flow mapped for speed with Kogge-Stone adders, and the numerator was a constant multiplier by 6400 on
+a 22-bit magnitude. The flow now maps for area with ripple-carry adders, and the numerator is formed in the
+quotient and remainder registers by two multiplications by 5, loaded 7 bits up so that the first quotient bit lies
+above the register and marks a wide quotient. The division takes 23 cycles from the end of a count to valid. That
+left 26,779 um2 with 199 flip-flops, because the timer, the period count, the subtraction of the count from N10,
+the magnitude, the product, the division and the rounding each had an adder of their own, and the clock tree took
+buf_8 and buf_16 cells. One adder now serves all of them. It sits on the top 24 bits of the quotient and
+remainder registers, where the product ends and the partial remainder starts, so that the timer, the product and
+the division all read the same bits, and outside the division those registers hold the timer and the period
+count. The clock tree is built from buf_2, and the ports, timed against 200 ns budgets, are left unbuffered. The
+routed block now holds 22,457 um2 of cells with 171 flip-flops (flow bench,
+``signoff sim signoff/pomtic.toml flow --corner tt``, on commit 5a4216a), still 457 um2 over the budget. Moving
+the alarm's two comparisons onto the adder, in two more cycles, was tried and added 820 um2 of logic in synthesis,
+since the adder's input selection grew more than the comparators it replaced.
 
 Layout
 ------
