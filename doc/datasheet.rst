@@ -224,10 +224,10 @@ After each conversion a restoring divider computes
 
 with N the count in the fine setting and 32 times the count in the fast setting. The reading is a signed 16-bit
 word in steps of 1/64 C, rounded to the nearest step, so 40 C reads 2560 (0x0A00) and -5 C reads 65216 (0xFEC0).
-The division takes 23 clk_ref cycles after the conversion's last counted osc edge, and valid then rises with
-count and reading together. The next count starts on the first osc edge after valid, where fine and run are
-taken, so a change of either written at valid acts on the very next conversion. No count starts while the
-divider runs, so a repeated conversion takes one or two periods more than its counted 2^k T.
+The division takes 23 clk_ref cycles from the end of the count, and valid then rises with count and reading
+together. The next count starts on the first osc edge after valid, where fine and run are taken, so a change of
+either written at valid acts on the very next conversion. No count starts while the divider runs, so a repeated
+conversion takes one or two periods more than its counted 2^k T.
 
 Counts fall as temperature rises, so a good trim has N60 below N10. From the extracted core's periods at 0 and
 70 C in the model table, N10 - N60 is about 4,900 at ff, 6,300 at tt and 7,600 at ss, and the trim error flag is
@@ -632,9 +632,25 @@ Logic
 -----
 
 pomtic_ctrl was placed and routed with OpenROAD-flow-scripts on the ihp-sg13g2 platform with sg13g2_stdcell by
-the flow bench. The routed block holds 516 standard cells, 76 of them flip-flops, with 8,237 um2 of cell area in
-a core of 16,656 um2 (49 % utilisation) on a die of 168 by 166.32 um. The slow corner is the library's 1.08 V
-and 125 C, the fast corner its 1.32 V and -40 C.
+the flow bench, which sizes the core from a utilisation of 50 %. One adder serves the timer, the numerator, the
+division and the rounding. The slow corner is the library's 1.08 V and 125 C, the fast corner its 1.32 V and
+-40 C. The figures come from the flow bench in the clean-clone run of the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Routed pomtic_ctrl
+     - Figure
+   * - Standard cells
+     - FLOW_CELLS
+   * - Flip-flops
+     - FLOW_FLOPS
+   * - Cell area
+     - FLOW_CELL_AREA um2
+   * - Core area
+     - FLOW_CORE_AREA um2 (FLOW_UTIL % used)
+   * - Die area
+     - FLOW_DIE_AREA um2
 
 Curves
 ------

@@ -459,6 +459,13 @@ core, on commit 8a8945b, and at the crossings from the table above.
        compensations are recorded in the design notes: every compensation that holds the comparator delays
        against the supply either uncovers V1 - V2 and the charge current, which the bias current's rise cancels
        today, or bends the error after trim.
+   * - Cells of the routed pomtic_ctrl (DR18)
+     - 18,000 to 22,000 um2, 200 to 250 flip-flops
+     - CELL_AREA um2 with FLOPS flip-flops (flow bench)
+     - Area missed by 2 % on the third attempt, flip-flops under the range, which costs nothing. The first grown
+       controller read 35,185 um2. Mapping for area with the numerator formed in the divider's registers gave
+       26,779 um2, a clock tree of small buffers 25,833 um2, and one shared adder with unbuffered ports the
+       figure here. The design notes give each step and the attempt that was not kept.
    * - res overshoot after a supply ramp
      - 10 %
      - 8.8 % (ff)
