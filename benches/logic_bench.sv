@@ -724,6 +724,14 @@ module logic_bench;
     if (status_read[1] !== overflow) fail_in(what, "overflow port and status bit differ");
   endtask
 
+  // settle with the core off, keeping the last reading and alarm for the case to compare
+  task automatic settle_keeping_reading(output logic signed [15:0] previous, output logic previous_alarm);
+    settle_off;
+    read_results("");
+    previous = reading_read;
+    previous_alarm = status_read[3];
+  endtask
+
   task automatic load_trims(input longint low, input longint high, input string what);
     logic [WIDTH-1:0] value;
     write_register(TRIM_LOW, WIDTH'(low));
@@ -954,10 +962,7 @@ module logic_bench;
     logic previous_alarm;
     bit seen;
     start_case("write_while_counting");
-    settle_off;
-    read_results("");
-    previous = reading_read;
-    previous_alarm = status_read[3];
+    settle_keeping_reading(previous, previous_alarm);
     temperature = 35.0;
     fine = 1'b1;
     run = 1'b1;
@@ -988,10 +993,7 @@ module logic_bench;
     bit seen;
     start_case(name);
     restarted = 1'b1;
-    settle_off;
-    read_results("");
-    previous = reading_read;
-    previous_alarm = status_read[3];
+    settle_keeping_reading(previous, previous_alarm);
     temperature = 35.0;
     fine = 1'b0;
     run = 1'b1;
@@ -1023,10 +1025,7 @@ module logic_bench;
     logic previous_alarm;
     bit seen;
     start_case("write_alarm_while_dividing");
-    settle_off;
-    read_results("");
-    previous = reading_read;
-    previous_alarm = status_read[3];
+    settle_keeping_reading(previous, previous_alarm);
     temperature = 35.0;
     fine = 1'b0;
     run = 1'b1;
