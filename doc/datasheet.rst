@@ -329,7 +329,7 @@ two noise limits are half of the fast and fine figures at ss in the reading-nois
 Results
 -------
 
-The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 8a8945b,
+The figures come from ``signoff run signoff/pomtic.toml`` in the clean-clone run of .ci/run on commit 65e3561,
 which ended SIGNOFF PASS. Every bench that includes the core simulates the netlist extracted from its layout
 (capacitance only), and the standard cells of the benches are simulated from the kit's extracted layout. The loop
 bench opens the loop inside the schematic converter and takes the wire loads of its amplifier and resistor nets
@@ -408,8 +408,8 @@ at 1.2 V. A valid edge of osc is the first that begins a period within 0.2 % of 
    * - Count against 64 settled periods, whole sensor with pomtic_ctrl
      - 1 count
      - 0.32
-     - 0.06
-     - 0.51
+     - 0.07
+     - 0.50
      - sensor bench, extracted core with the RTL in d_cosim
    * - Fast setting, temperature step of one count
      - 1 C
@@ -419,9 +419,9 @@ at 1.2 V. A valid edge of osc is the first that begins a period within 0.2 % of 
      - model bench, model
    * - Fast setting, conversion time from the core off
      - 2 ms
-     - 1.376 ms
-     - 1.835 ms
-     - 1.005 ms
+     - 1.380 ms
+     - 1.856 ms
+     - 1.025 ms
      - model bench, model
    * - Fine setting, temperature step of one count
      - 0.05 C
@@ -455,7 +455,7 @@ at 1.2 V. A valid edge of osc is the first that begins a period within 0.2 % of 
      - reset bench, RTL
    * - Routed pomtic_ctrl, worst setup and hold slack with a 5 % derate
      - 0 ns
-     - 797.6 ns and 0.106 ns
+     - 598.0 ns and 0.083 ns
      -
      -
      - flow bench, OpenROAD at its slow and fast corners
@@ -466,9 +466,11 @@ at 1.2 V. A valid edge of osc is the first that begins a period within 0.2 % of 
      -
      - flow bench, OpenROAD
 
-A blank cell is a corner that the row does not take. A count is a whole number, so the count error reads
-anywhere between 0 and 1 count on a correct design. A 200-sample run of ``make mc`` on the extracted core of
-commit 1852639, whose circuits and layout are those of 8a8945b, reads a spread of 1.48 %. The settled period of the
+A blank cell is a corner that the row does not take. A count is a whole number, so the count error reads anywhere
+between 0 and 1 count on a correct design. At every corner the sensor bench also writes two patterns into the
+registers and reads all eight addresses back, and its reading lies within half a 1/64 C step of the formula on its
+own count, with the alarm following the reading. A 200-sample run of ``make mc`` on the extracted core of commit
+1852639, whose circuits and layout are those of 65e3561, reads a spread of 1.48 %. The settled period of the
 extracted core lies between 11.0 and 27.3 us over the corners and 0 to 70 C, and T falls by 0.33 %/K at tt. The
 core's own configuration, signoff/pomtic_core.toml, holds that period between 4.9 and 29.7 us in its row
 period_fast_window. After a supply ramp res overshoots its settled value by 4.1, 0.6 and 8.8 % at tt, ss and ff
@@ -545,7 +547,8 @@ is N^2 sinc^2(f N T) below the oscillation frequency, from 0.1 Hz upwards, for r
 parts are summed in power and turned into C with the period, ramp slopes and temperature coefficient of the
 extracted core at the same corner and temperature. The bias block's noise reaches both the crossings and the
 current and is taken as independent in each, and the latch's noise is not included. The figures come from
-``signoff sim signoff/pomtic.toml noise`` at each corner on commit NOISE_COMMIT, and the steps from the results.
+``signoff sim signoff/pomtic.toml noise`` at each corner on commit 980de47, whose noise bench and circuits are
+those of 65e3561, and the steps from the results.
 
 .. list-table::
    :header-rows: 1
@@ -642,21 +645,21 @@ division and the rounding. The slow corner is the library's 1.08 V and 125 C, th
    * - Routed pomtic_ctrl
      - Figure
    * - Standard cells
-     - FLOW_CELLS
+     - 1,763
    * - Flip-flops
-     - FLOW_FLOPS
+     - 171
    * - Cell area
-     - FLOW_CELL_AREA um2
+     - 22,457 um2
    * - Core area
-     - FLOW_CORE_AREA um2 (FLOW_UTIL % used)
+     - 42,032 um2, 53 % used
    * - Die area
-     - FLOW_DIE_AREA um2
+     - 59,746 um2
 
 Curves
 ------
 
 The curves are drawn by doc/plot.py from the run folders of a clean-clone run and of the 200-sample run of
-``make mc``, both on commit 1852639, whose figures are the same as those of 8a8945b.
+``make mc``, both on commit 1852639, whose figures are the same as those of 65e3561.
 
 .. figure:: period.png
 

@@ -180,82 +180,89 @@ Status names what has been run so far.
      - An XOR of the GDS before and after each rename is empty, and LVS matches. Run.
    * - DR14
      - high
-     - With valid delayed by the divider, the next count started one period after the last one ended, before
-       valid at every corner, so fine raised at valid was ignored for a whole conversion, and run lowered at
-       valid let a fine conversion of 38 ms run on.
-     - No count starts while the divider runs. valid rises with the reading, and the next count starts on the
-       first osc edge after it, where fine and run are taken.
+     - With valid delayed by the divider, the next count started one period after the last one ended, before valid
+       at every corner, so fine raised at valid was ignored for a whole conversion, and run lowered at valid let a
+       fine conversion of 38 ms run on.
+     - No count starts while the divider runs. valid rises with the reading, and the next count starts on the first
+       osc edge after it, where fine and run are taken.
      - Logic bench cases fine_raised_at_valid, fine_lowered_at_valid, run_lowered_at_valid_fast and
-       run_lowered_at_valid_fine, each checking the next conversion's count and core_en. STATUS_LOGIC
+       run_lowered_at_valid_fine, each checking the next conversion's count and core_en. Run in the clean-clone run
+       on commit 65e3561, 71 cases and no failure.
    * - DR15
      - high
-     - Trim registers that reset to the tt counts lose what production test wrote at every reset, and an ff die
-       at 27 C would then read 114.9 C and raise the alarm.
-     - The store is volatile and loaded by the SoC after every reset, as the datasheet's trim procedure says.
-       Trims reset to zero, which sets the trim error flag, and reading valid and the alarm stay low until a
-       good trim is loaded.
+     - Trim registers that reset to the tt counts lose what production test wrote at every reset, and an ff die at
+       27 C would then read 114.9 C and raise the alarm.
+     - The store is volatile and loaded by the SoC after every reset, as the datasheet's trim procedure says. Trims
+       reset to zero, which sets the trim error flag, and reading valid and the alarm stay low until a good trim is
+       loaded.
      - Logic bench cases reset_values, untrimmed_fast_70c, untrimmed_fine_70c, reset_clears_trims and
-       trim_from_model, and the reset test's reads of every address and the alarm. STATUS_LOGIC
+       trim_from_model, and the reset test's reads of every address and the alarm. Run in the clean-clone run on
+       commit 65e3561, 71 cases and no failure.
    * - DR16
      - high
      - Only equal trim counts were flagged. Swapped counts read a 70 C die as 0.0 C, and near-equal counts gave
        quotients of 22 bits that wrapped in the 16-bit register.
-     - The trim error flag is set unless N10 - N60 lies between 3,000 and 12,000, straight from the held
-       registers, and a quotient beyond 16 bits saturates with the flag set.
-     - Logic bench cases trim_equal, trim_swapped, trim_near_equal, trim_span_2999, trim_span_3000,
-       trim_span_12000, trim_span_12001, trim_span_30000, the four saturate cases and trim_error_live, and the
-       planted fault trim_window_equal_only, which the logic bench catches. STATUS_LOGIC
+     - The trim error flag is set unless N10 - N60 lies between 3,000 and 12,000, straight from the held registers,
+       and a quotient beyond 16 bits saturates with the flag set.
+     - Logic bench cases trim_equal, trim_swapped, trim_near_equal, trim_span_2999, trim_span_3000, trim_span_12000,
+       trim_span_12001, trim_span_30000, the four saturate cases and trim_error_live, and the planted fault
+       trim_window_equal_only, which the logic bench catches. Run in the clean-clone run on commit 65e3561, 71 cases
+       and no failure.
    * - DR17
      - medium
-     - The whole-sensor bench tied the register port off at reset trims, so the store was never written or read
-       in the whole-circuit run, and its reading at ss and 0 C would have been -114.5 C.
-     - The d_cosim wrapper carries the register port in the deck's one input and one output vector. The sensor
-       bench writes two patterns into every writable register and address 7, reads all eight addresses after
-       each, writes trims that place its reading inside the register's range, and holds the reading to the
-       formula on its own count within one 1/64 C step and the alarm to the reading.
-     - Sensor bench at every corner, with benches/sensor.py checking 25 reads, the reading and the alarm.
-       STATUS_SENSOR
+     - The whole-sensor bench tied the register port off at reset trims, so the store was never written or read in
+       the whole-circuit run, and its reading at ss and 0 C would have been -114.5 C.
+     - The d_cosim wrapper carries the register port in the deck's one input and one output vector. The sensor bench
+       writes two patterns into every writable register and address 7, reads all eight addresses after each, writes
+       trims that place its reading inside the register's range, and holds the reading to the formula on its own
+       count within one 1/64 C step and the alarm to the reading.
+     - Sensor bench at every corner, with benches/sensor.py checking 25 reads, the reading and the alarm. Run in the
+       same run. Every read matched, the reading lay 0.04, 0.36 and 0.47 steps from the formula at tt, ss and ff
+       (37.8, -43.8 and 107.2 C), and the alarm was low, low and high.
    * - DR18
      - medium
      - The flow fixed the core at 16,656 um2, which the trim store, reading and divider would fill past what
        placement can take.
      - The flow sizes its core from a utilisation of 50 %, maps for area with ripple-carry adders, and forms the
-       numerator in the divider's own registers.
-     - Flow bench, routed with no violation and no negative slack at slow and fast with the 5 % derate. STATUS_FLOW
+       numerator in the divider's own registers, where one adder serves the timer, the numerator, the division and
+       the rounding.
+     - Flow bench, routed with no violation and no negative slack at slow and fast with the 5 % derate. Run in the
+       same run, 598.0 ns of setup and 0.083 ns of hold slack. The cell area misses its budget (see Design targets).
    * - R8
      - high
-     - fine written at valid was ignored for a whole conversion, because the held setting was loaded at run
-       rising, at a time-out and at a conversion's end, never when counting started, and the logic bench
-       lowered fine again before the count began.
+     - fine written at valid was ignored for a whole conversion, because the held setting was loaded at run rising,
+       at a time-out and at a conversion's end, never when counting started, and the logic bench lowered fine again
+       before the count began.
      - As DR14. fine and run are taken at the osc edge that starts the count.
-     - The DR14 cases, and fine_held_fast and fine_held_fine, which hold fine through a whole conversion.
-       STATUS_LOGIC
+     - The DR14 cases, and fine_held_fast and fine_held_fine, which hold fine through a whole conversion. Run in the
+       clean-clone run on commit 65e3561, 71 cases and no failure.
    * - R9
      - medium
      - The model bench grows tu and tl until the model gives the 27 C core period, yet the documents called them
        comparator delays.
-     - The documents call them effective turn-around times and say what they hold beyond the comparators. The
-       model bench prints unscaled_agreement_pct, the agreement before the delays are grown, beside
-       agreement_pct, and the comparators' own times.
-     - Model bench at every corner. STATUS_MODEL
+     - The documents call them effective turn-around times and say what they hold beyond the comparators. The model
+       bench prints unscaled_agreement_pct, the agreement before the delays are grown, beside agreement_pct, and the
+       comparators' own times.
+     - Model bench at every corner. Run in the same run. unscaled_agreement_pct reads 0.90, 0.68 and 1.30 % at tt,
+       ss and ff.
    * - R10
      - medium
      - The fine setting's step is not its resolution, since the estimated reading noise is several steps.
-     - The noise bench prints the white and flicker part of each source, the threshold generator, each
-       comparator, the bias and the converter's resistor, amplifier and copies, weighted by the conversion's
-       own window from 0.1 Hz. The datasheet gives each setting's noise beside its step.
-     - Noise bench at tt, ss and ff, which has no row. STATUS_NOISE
+     - The noise bench prints the white and flicker part of each source, the threshold generator, each comparator,
+       the bias and the converter's resistor, amplifier and copies, weighted by the conversion's own window from 0.1
+       Hz. The datasheet gives each setting's noise beside its step.
+     - Noise bench at tt, ss and ff, which has no row. Run on commit 980de47, whose noise bench and circuits are
+       those of the clean-clone run, with the figures in the datasheet.
    * - R11
      - medium
-     - A mistyped CORNER or TEMP emptied the last good run's folder before failing, make sim at two corners
-       shared a folder, the README's use section had no run times, many printed figures had no unit, and the
-       full results table stood in both the README and the datasheet.
+     - A mistyped CORNER or TEMP emptied the last good run's folder before failing, make sim at two corners shared a
+       folder, the README's use section had no run times, many printed figures had no unit, and the full results
+       table stood in both the README and the datasheet.
      - Make checks CORNER and TEMP before it touches a folder, and each run has a folder of its corner and
-       temperature. The README's use section gives each target's run time and a line of its output, and
-       points to the datasheet for the full table. Printed figures carry their unit.
+       temperature. The README's use section gives each target's run time and a line of its output, and points to
+       the datasheet for the full table. Printed figures carry their unit.
      - Each README command run at tt, and CORNER=xx, TEMP=abc and TEMP=71 for sim, pex, sweep and model, which
-       stopped with the variable named and left the run folders untouched. Run by hand, with no automated
-       test.
+       stopped with the variable named and left the run folders untouched. Run by hand, with no automated test.
    * - R12
      - low
      - Every Python file opened with a summary docstring.
@@ -431,7 +438,7 @@ Design targets
 
 These are the project's margins, not rows of the specification. Figures at the corners come from a clean-clone
 run of .ci/run (``make test``, which runs ``signoff run`` on each configuration in signoff/) on the extracted
-core, on commit 8a8945b, and at the crossings from the table above.
+core, on commit 65e3561, and at the crossings from the table above.
 
 .. list-table::
    :header-rows: 1
@@ -461,7 +468,7 @@ core, on commit 8a8945b, and at the crossings from the table above.
        today, or bends the error after trim.
    * - Cells of the routed pomtic_ctrl (DR18)
      - 18,000 to 22,000 um2, 200 to 250 flip-flops
-     - CELL_AREA um2 with FLOPS flip-flops (flow bench)
+     - 22,457 um2 with 171 flip-flops (flow bench)
      - Area missed by 2 % on the third attempt, flip-flops under the range, which costs nothing. The first grown
        controller read 35,185 um2. Mapping for area with the numerator formed in the divider's registers gave
        26,779 um2, a clock tree of small buffers 25,833 um2, and one shared adder with unbuffered ports the
@@ -476,7 +483,7 @@ core, on commit 8a8945b, and at the crossings from the table above.
      - Met. It was 68.8 degrees before the nulling resistor went to 1.7 MOhm.
    * - sigma/mean of the period, 200 samples of ``make mc``
      - 1.6 %
-     - 1.48 % on the extracted core of commit 1852639, whose circuits and layout are those of 8a8945b, 90 %
+     - 1.48 % on the extracted core of commit 1852639, whose circuits and layout are those of 65e3561, 90 %
        interval 1.37 % to 1.61 %
      - Met on the second of two attempts, with the upper end of the interval 0.01 % above the target.
        The first attempt, comparator input pairs and loads at twice the area, brought the comparator offset

@@ -28,7 +28,7 @@ the SoC.
 
 The rows below bind the design, each with its worst corner above half of its limit. The datasheet gives every row
 of the specification in its section Results, with the model's parameters, the reading noise and the curves.
-The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 8a8945b at tt
+The figures come from `signoff run signoff/pomtic.toml` in the clean-clone run of .ci/run on commit 65e3561 at tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors worst) and ff (1.32 V, 70 C, best). The transistor rows
 run on the extracted core, loop_stability on the schematic converter with the extracted wire loads, and
 fast_conversion on the real-number model fitted to the extracted core.
@@ -36,13 +36,13 @@ fast_conversion on the real-number model fitted to the extracted core.
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | power_low, analog power while converting (stretch) | at most 3 uW | 2.82 uW | | |
-| fast_conversion, conversion time from the core off, fast setting | at most 2 ms | 1.376 ms | 1.835 ms | 1.005 ms |
+| fast_conversion, conversion time from the core off, fast setting | at most 2 ms | 1.380 ms | 1.856 ms | 1.025 ms |
 | loop_stability, phase margin of the converter loop | at least 60 degrees | 77.2 | 85.2 | 68.0 |
 | spread, sigma over mean of the period at 27 C, 30 samples | at most 2 % | 1.27 % | | |
 | bias_startup, self-biased blocks within 1 % after the supply ramp | at most 20 us | 8.5 us | 12.6 us | 9.6 us |
 | startup_enable, first valid edge after en | at most 50 us | 21.8 us | 31.2 us | 25.6 us |
 | startup_supply, first valid edge after the supply ramp | at most 50 us | 20.2 us | 29.5 us | 23.9 us |
-| conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.06 | 0.51 |
+| conversion, count against 64 settled periods | at most 1 count | 0.32 | 0.07 | 0.50 |
 
 A blank cell is a corner that the row does not take. The design review keeps the crossing runs and the project's
 design targets, where the supply shift misses the target of 0.15 C at ss.
@@ -67,24 +67,25 @@ so a run at another corner keeps the last one.
 |---|---|---|---|---|
 | `make check` | the tool loop of .ci/run, the kit and the klayout module | none | under 1 s | `check: every tool, the kit and the klayout module are present` |
 | `make` | the d_cosim library of pomtic_ctrl and the core's GDS | build/cosim, build/gds | 2 s | its iverilog and klayout commands |
-| `make sim` | sensor bench, the extracted core with pomtic_ctrl in d_cosim | build/sim/CORNER_TEMP | 5.6 min | `row conversion, met: 0.3205918 LSB (at most 1) at tt temp=27.0` |
+| `make sim` | sensor bench, the extracted core with pomtic_ctrl in d_cosim | build/sim/CORNER_TEMP | 5.9 min | `row conversion, met: 0.3194082 LSB (at most 1) at tt temp=27.0` |
 | `make pex` | extraction of the core, then the sensor bench as `make sim` | build/pex/CORNER_TEMP | 2 s and `make sim` | `wrote build/extracted/pomtic_core.spice` |
 | `make sweep` | sweep bench, the extracted core at eight temperatures | build/sweep/CORNER | 3.8 min | `row error_trim, met: 0.0547 C (at most 2) at tt` |
 | `make model` | model bench, the fit and the model's figures with pomtic_ctrl | build/model/CORNER | 3.1 min | `agreement_pct = 0.1158` |
-| `make logic` | logic bench, reset test and the OpenROAD flow of pomtic_ctrl | build/logic | 1.9 min | `row flow_setup, met: 797.5764 ns (at least 0) at tt` |
+| `make logic` | logic bench, reset test and the OpenROAD flow of pomtic_ctrl | build/logic | 3.9 min | `row flow_setup, met: 597.988 ns (at least 0) at tt` |
 | `make layout` | DRC and LVS of the core, then layout/rules.py | build/signoff/pomtic_core | 7 s | `lu_b worst_um = 13.965 limit_um = 20 violations = 0` |
 | `make picture` | redraws doc/pomtic_core_layout.png | none | 3 s | its klayout command |
 | `make mc` | period bench at tt with 200 mismatch samples, JOBS=2 by default | build/mc/tt | about 45 min | `row spread, met: 0.008693267 (at most 0.02) at tt, sigma/mean of 4 samples` |
 | `make crossings` | eight benches at each of the ten crossings of the design review, JOBS=2 by default | build/crossings | about 45 min | `supply ss vdd=1.32: period_108_us=25.255, period_120_us=25.238, period_132_us=25.23, shift_c=0.3401` |
-| `make test` | the measurement tests, then `signoff run` on each configuration in signoff/ | build/signoff, build/logs | 15.0 min on 8 cores | its last line, the verdict |
+| `make test` | the measurement tests, then `signoff run` on each configuration in signoff/ | build/signoff, build/logs | 23.3 min on 8 cores | its last line, the verdict |
 
 The times and lines come from runs at tt on commit 3727477 on this machine, one run at a time, except for three
 rows. The time of `make mc` is 200 samples at 27 s each on two cores, from a run of its command with 4 samples
 and -j 1, which printed the line above. `make crossings` was run at one crossing, ss at 1.32 V, with
 `CROSSINGS=ss:vdd=1.32 JOBS=1`, which took 8.8 minutes and printed the line above, and ten crossings on two cores
-take about half of ten such runs. `make test` was not run here, and its time is that of the clean-clone run of .ci/run
-on commit 8a8945b, whose longest parts were the benches of the rows (10.7 minutes) and the fault check
-(4.1 minutes).
+take about half of ten such runs. The `make sim` and `make logic` rows come from runs on commit 65e3561, after
+the register port was added. `make test` was not run here, and its time is that of the clean-clone run of .ci/run
+on commit 65e3561, whose longest parts were the benches of the rows (14.6 minutes) and the fault check
+(8.4 minutes).
 
 `make test` is what .ci/run calls. It runs the measurement tests with `python3 -m pytest -q tests`, measures the
 layout's rules, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. The last
