@@ -307,6 +307,14 @@ module logic_bench;
     cycles(4);
   endtask
 
+  // run raised from the core off at 35 C
+  task automatic start_from_off(input bit setting);
+    settle_off;
+    temperature = 35.0;
+    fine = setting;
+    run = 1'b1;
+  endtask
+
   // one conversion from the core off, then run lowered; gives the time from run rising to valid
   task automatic convert_from_off(input bit setting, input real celsius, input string what, output real time_us);
     bit seen;
@@ -409,10 +417,7 @@ module logic_bench;
   task automatic measure_case(input bit setting, input string name);
     bit seen;
     start_case(name);
-    settle_off;
-    temperature = 35.0;
-    fine = setting;
-    run = 1'b1;
+    start_from_off(setting);
     wait_state(MEASURE, 300, seen);
     cycles(10 * period_cycles());
     if (!seen || dut.state !== MEASURE) fail("not counting when run fell");
@@ -432,10 +437,7 @@ module logic_bench;
   task automatic fine_case(input bit setting, input string name);
     bit seen;
     start_case(name);
-    settle_off;
-    temperature = 35.0;
-    fine = setting;
-    run = 1'b1;
+    start_from_off(setting);
     cycles(10);
     fine = !setting;
     wait_state(ARM, 200, seen);
@@ -523,10 +525,7 @@ module logic_bench;
     bit seen;
     longint start_edge;
     start_case(name);
-    settle_off;
-    temperature = 35.0;
-    fine = setting;
-    run = 1'b1;
+    start_from_off(setting);
     wait_valid(LIMIT, seen);
     if (!seen) fail("no valid for the first conversion");
     else begin
@@ -575,10 +574,7 @@ module logic_bench;
     bit seen;
     longint start_edge;
     start_case(name);
-    settle_off;
-    temperature = 35.0;
-    fine = setting;
-    run = 1'b1;
+    start_from_off(setting);
     @(negedge clk_ref);
     start_edge = enable_rise_edge;
     wait_state(MEASURE, 300, seen);
@@ -1179,10 +1175,7 @@ module logic_bench;
     longint edge_then;
     longint rises_then;
     start_case(name);
-    settle_off;
-    temperature = 35.0;
-    fine = setting;
-    run = 1'b1;
+    start_from_off(setting);
     wait_valid(LIMIT, seen);
     if (!seen) fail("no valid");
     else begin
@@ -1206,10 +1199,7 @@ module logic_bench;
   task automatic run_at_valid_case(input bit setting, input string name);
     bit seen;
     start_case(name);
-    settle_off;
-    temperature = 35.0;
-    fine = setting;
-    run = 1'b1;
+    start_from_off(setting);
     wait_valid(LIMIT, seen);
     if (!seen) fail("no valid");
     else begin
