@@ -8,51 +8,61 @@ core.
 Operating point
 ---------------
 
-The architecture's operating point was a target. The kept design sits at the figures below, measured on the
-schematic at tt, 1.2 V and 27 C. VTN and k come from the vtgen bench, alpha from the sweep bench of
-``signoff run signoff/pomtic.toml``, and the rest from the operating_point bench
-(``signoff sim signoff/pomtic.toml operating_point --corner tt``, and ``--corner ss`` and ``ff`` for the
-corner figures below). That bench takes Ceff as the current of the
-charge switch over the slope of the middle half of the rising ramp, with the whole core attached, and each
-delay from the comparator's threshold crossing on cap to the osc edge.
+The architecture's operating point was a target. The kept design sat at the schematic figures below, at tt, 1.2 V
+and 27 C, when the operating point was set. VTN and k come from the vtgen bench, alpha from the sweep bench, and
+the rest from the operating_point bench, which takes Ceff as the current of the charge switch over the slope of
+the middle half of the rising ramp, with the whole core attached, and each delay from the comparator's threshold
+crossing on cap to the osc edge. That bench now runs the extracted core, and the last column comes from
+``signoff sim signoff/pomtic.toml operating_point --corner tt`` on commit dccdc03, with alpha from the sweep bench
+of the clean-clone run on 65e3561.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Target
-     - Kept design
+     - Schematic
+     - Extracted core
    * - V1, V2
      - 0.32 V, 0.15 V
+     - 0.268 V, 0.168 V
      - 0.268 V, 0.168 V
    * - VTN of N1
      - not given
      - 0.336 V
+     -
    * - k, (V1 - V2) / VTN
      - not given
      - 0.298
+     -
    * - current into cap
      - 50 nA
+     - 49.9 nA
      - 49.9 nA
    * - Ceff
      - 2.6 pF
      - 4.22 pF
+     - 4.22 pF
    * - delay of the upper and the lower comparator
      - about 0.2 us each
      - 194 ns and 160 ns
+     - 394 ns and 325 ns
    * - alpha
      - -0.18 %/K
      - -0.323 %/K
+     - -0.334 %/K
    * - T
      - 18 us
      - 17.69 us
+     - 18.50 us
 
 V1 has to sit below the threshold of its own device (see the threshold generator below), which left a swing of
 100 mV where the target had 170 mV. The capacitor grew from 2.4 to 4.0 pF of cap_cmim to keep T near 18 us on
 the same current, and the comparator gates and the wiring add about 0.2 pF. The ramp runs on past each threshold
 for one comparator delay before it turns, so each half period holds both delays and
-T = 2 Ceff (V1 - V2) / I + 2 (td upper + td lower), which gives 17.62 us against the 17.69 us simulated. Each
-delay stays near 1 % of T.
+T = 2 Ceff (V1 - V2) / I + 2 (td upper + td lower), which gives 17.62 us against the 17.69 us simulated on the
+schematic, with each delay near 1 % of T. On the extracted core it gives 18.37 us against 18.50 us, and each delay
+is about 2 % of T.
 
 alpha is almost twice the estimate, because k itself falls with temperature. V1/VTN falls a little and V2/VTN
 rises a little from 0 to 70 C, so V1 - V2 falls faster than VTN. Over the corners Ceff runs from 3.81 pF (ff) to
