@@ -54,6 +54,14 @@ def test_sequence_expects_the_register_map():
     assert sensor.run_start_s() == pytest.approx(45e-6)
 
 
+def test_deck_raises_run_and_times_the_conversion_where_the_stimulus_ends():
+    deck = (Path(sensor.ROOT) / "benches" / "sensor.sp").read_text()
+    start_us = round(sensor.run_start_s() * 1e6)
+    assert f"vrun run_source 0 pwl(0 0 {start_us}u 0 " in deck
+    assert f"stop when time > {start_us}u" in deck
+    assert f"let conversion_us = valid_rise_s * 1e6 - {start_us}" in deck
+
+
 def test_stimulus_lines_carry_the_write_bits():
     lines = [line.split() for line in sensor.stimulus_text().splitlines() if not line.startswith("*")]
     assert all(len(words) == 22 for words in lines)
